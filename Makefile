@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------
+# Makefile  CUNA build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/cuna.toml
+
+.PHONY: all deps test channel corners signoff clean
+
+include mk/rtl.mk
+
+all: rtl
+
+# Python packages that the measurement code and its tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r tools/requirements.txt
+
+test: deps rtl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Whole channel with its sequencer at the typical corner
+channel: deps rtl
+	$(SIGNOFF) sim $(CONFIG) frame --corner tt_27C_1v80 --samples 0
+
+# Every bench at its three corners, schematic netlists
+corners: deps rtl
+	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset --samples 0
+
+signoff: deps rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+CUNA channel frames at 0, I and 2I, and bright frames, with the sequencer
+* ------------------------------------------------------------------------------
+* frame.sp  Whole-channel frames from a supply ramp
+* ------------------------------------------------------------------------------
+
+.include ../cells/cuna_channel.spice
+.include common/sequencer.spice
+
+* Full-scale photocurrent at tint = 20, and the ramp signal I
+.param ifs = 0.5n
+.param iph = {ifs/4}
+
+* ------------------------------------------------------------------------------
+* Supply, reference and detector
+* ------------------------------------------------------------------------------
+
+VDD     vdd   0  pwl(0 0 5u {vdd})
+IREF    vdd   iref  pwl(0 0 5u 2u)
+
+* Frames start at 24.5 us and last 28 us. The photocurrent steps inside each
+* Reset phase: two dark frames (the first is warm-up), I, 2I, then 20 and 100
+* times full scale.
+IPH     det   0  pwl(0 0  80.5u 0  80.51u {iph}  108.5u {iph}  108.51u {2*iph}
++                   136.5u {2*iph}  136.51u {20*ifs}  164.5u {20*ifs}  164.51u {100*ifs})
+CDET    det   0  0.5p
+XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+
+* ------------------------------------------------------------------------------
+* Channel and column load
+* ------------------------------------------------------------------------------
+
+XCH     det iref seq_fast seq_rst seq_shr seq_shs seq_sel col vdd 0  cuna_channel
+CCOL    col   0  2p
+
+.tran 20n 194u
+
+.control
+save col det vdd#branch seq_sel seq_shr seq_shs xch.csc xch.cds xch.vrst
+run
+
+* Column level 100 ns before the end of each Read
+foreach frame 1 2 3 4 5 6
+  meas tran tread$frame when v(seq_sel)=0.85 fall=$frame
+end
+let t1 = tread1 - 100n
+let t2 = tread2 - 100n
+let t3 = tread3 - 100n
+let t4 = tread4 - 100n
+let t5 = tread5 - 100n
+let t6 = tread6 - 100n
+meas tran vwarm find v(col) at=$&t1
+meas tran vdark find v(col) at=$&t2
+meas tran vone  find v(col) at=$&t3
+meas tran vtwo  find v(col) at=$&t4
+meas tran vb20  find v(col) at=$&t5
+meas tran vb100 find v(col) at=$&t6
+
+let step_one = vdark - vone
+let step_two = vdark - vtwo
+let ratio = step_two / step_one
+let ratio_error_pct = abs(ratio - 2) / 2 * 100
+let bright_swing_v = min(vdark - vb20, vdark - vb100)
+let frame_us = (tread3 - tread2) * 1e6
+print step_one step_two ratio_error_pct bright_swing_v frame_us
+.endc
+.end

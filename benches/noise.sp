@@ -1,0 +1,69 @@
+CUNA input-referred noise in the integrating phase
+* ------------------------------------------------------------------------------
+* noise.sp  Output noise, integration ramp and CDS weighting inputs
+* ------------------------------------------------------------------------------
+
+.include ../cells/cuna_channel.spice
+
+* Ramp photocurrent, a quarter of full scale at tint = 20
+.param iramp = 0.2n
+
+* ------------------------------------------------------------------------------
+* Supply, reference and detector
+* ------------------------------------------------------------------------------
+
+VDD     vdd   0  {vdd}
+IREF    vdd   iref  2u
+IPH     det   0  dc 0 ac 1 pwl(0 0 1u 0 1.001u {iramp})
+CDET    det   0  0.5p
+XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+
+* Integrating phase: reset and clamp open, input switch closed
+VRST    rst_s   0  0
+VSHR    shr_s   0  0
+VSHS    shs_s   0  {vdd}
+VSEL    sel_s   0  {vdd}
+VFAST   fast_s  0  0
+RRST    rst_s   rst   1k
+RSHR    shr_s   shr   1k
+RSHS    shs_s   shs   1k
+RSEL    sel_s   sel   1k
+RFAST   fast_s  fast  1k
+
+XCH     det iref fast rst shr shs sel col vdd 0  cuna_channel
+CCOL    col   0  2p
+
+* DC-only paths. The integration node, the CDS summing node and the held load
+* bias have no DC path in this phase, so 1e12 H inductors tie them to the
+* levels that the preceding reset leaves. Above 1 Hz their impedance exceeds
+* 6e12 ohm, four decades above that of the 0.8 pF node, and an ideal inductor
+* adds no noise.
+LDET    det   xch.vrst  1e12
+LSUM    xch.cds  xch.xcds.sum  1e12
+LHOLD   xch.vbn  xch.vbn_hold  1e12
+LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+noise v(xch.cds) iph dec 50 1 10meg
+setplot noise1
+wrdata noise_psd.txt onoise_spectrum
+
+tran 20n 22u
+let v_node = v(det)
+let v_csc = v(xch.csc)
+let v_out = v(xch.cds)
+wrdata noise_ramp.txt v_node v_csc v_out
+
+echo "photocurrent_a = 2e-10" > noise_params.txt
+echo "ramp_t0_s = 2e-6" >> noise_params.txt
+echo "ramp_t1_s = 21e-6" >> noise_params.txt
+echo "cds_t_s = 20e-6" >> noise_params.txt
+echo "f1_hz = 1" >> noise_params.txt
+echo "f2_hz = 10e6" >> noise_params.txt
+echo "c_cds_f = 2e-12" >> noise_params.txt
+echo "temp_c = $temp" >> noise_params.txt
+.endc
+.end

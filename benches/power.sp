@@ -1,0 +1,36 @@
+CUNA channel supply power over one frame, with the sequencer
+* ------------------------------------------------------------------------------
+* power.sp  Average channel power from a transient
+* ------------------------------------------------------------------------------
+
+.include ../cells/cuna_channel.spice
+.include common/sequencer.spice
+
+* Mid-scale photocurrent
+.param iph = 0.35n
+
+VDD     vdd   0  pwl(0 0 5u {vdd})
+IREF    vdd   iref  pwl(0 0 5u 2u)
+IPH     det   0  pwl(0 0 24u 0 24.01u {iph})
+CDET    det   0  0.5p
+XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+
+XCH     det iref seq_fast seq_rst seq_shr seq_shs seq_sel col vdd 0  cuna_channel
+CCOL    col   0  2p
+
+.tran 20n 82u
+
+.control
+save vdd vdd#branch seq_sel col
+run
+
+* Second frame, from the end of one Read to the end of the next
+meas tran tread1 when v(seq_sel)=0.85 fall=1
+meas tran tread2 when v(seq_sel)=0.85 fall=2
+meas tran isupply avg i(vdd) from=$&tread1 to=$&tread2
+meas tran vsupply avg v(vdd) from=$&tread1 to=$&tread2
+let power_uw = -isupply * vsupply * 1e6
+let frame_us = (tread2 - tread1) * 1e6
+print power_uw frame_us
+.endc
+.end

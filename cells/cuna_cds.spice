@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------------
+* cuna_cds.spice  switched-capacitor CDS stage, gain of two
+* ------------------------------------------------------------------------------
+
+.include cuna_ota.spice
+
+.subckt cuna_cds in out fb shr shr_n shs shs_n vcm vbota vbcas vdd vss
+
+* ---- Amplifier ----------------------------------------------------------------
+XOTA  vcm sum out vbota vbcas vdd vss cuna_ota
+
+* ---- Capacitor array ----------------------------------------------------------
+* C1 is two 1 pF units and C2 one, so the gain is set by a unit ratio
+XC1A  a    sum  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C1 unit
+XC1B  a    sum  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C1 unit
+XC2   sum  fb   sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C2 unit
+XCD1  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ edge dummy
+XCD2  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ edge dummy
+
+* ---- Input switch -------------------------------------------------------------
+* Low-threshold halves of equal gate area, so their channel charges cancel to
+* first order. Standard halves leave a dead band near 0.9 V at ss and -40 C.
+XSIN  a    shs   in  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron far below the 130 kohm source
+XSIP  a    shs_n in  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSIN, L at its minimum
+
+* ---- Clamp switch -------------------------------------------------------------
+* The PMOS half carries the clamp at vcm, where the NMOS half is nearly off
+XSCN  sum  shr   fb  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum size for low injection
+XSCP  sum  shr_n fb  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matches XSCN
+
+.ends cuna_cds

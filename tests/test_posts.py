@@ -1,0 +1,320 @@
+# ---------------------------------------------------------------------------
+# test_posts.py  Tests of the readers and the post scripts
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tools.cds_noise import BOLTZMANN, CHARGE, ZERO_C
+from tools.readers import InputError, read_values, read_wrdata
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+", re.MULTILINE)
+
+# Copied from the layout of an ngspice 45 wrdata file of a .noise run
+NGSPICE_NOISE = (
+    " frequency       onoise_spectrum\n"
+    " 1.00000000e+00  4.07137153e-09 \n"
+    " 1.58489319e+00  4.07137153e-09 \n"
+    " 2.51188643e+00  4.07137153e-09 \n"
+)
+# and of an .ac run, where a complex vector takes two columns of one name
+NGSPICE_AC = (
+    " frequency       v(out)          v(out)         \n"
+    " 1.00000000e+00  1.00000000e+00 -6.28318531e-06 \n"
+)
+
+
+def load_generator():
+    source = CASES / "make_noise_ramp_cases.py"
+    spec = importlib.util.spec_from_file_location("make_noise_ramp_cases",
+                                                  source)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return vars(module)
+
+
+def run_post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder),
+                       OMP_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", f"tools.{module}"],
+                          cwd=REPOSITORY, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        result[name.strip()] = float(value)
+    return result
+
+
+def assert_failed(completed):
+    assert completed.returncode != 0
+    assert completed.stderr.strip()
+    assert not FIGURE.search(completed.stdout)
+
+
+# ---------------------------------------------------------------------------
+# wrdata reader
+# ---------------------------------------------------------------------------
+
+def test_wrdata_reads_ngspice_layout(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(NGSPICE_NOISE)
+    columns = read_wrdata(path)
+    assert list(columns) == ["frequency", "onoise_spectrum"]
+    assert columns["frequency"][1] == pytest.approx(1.58489319)
+    assert columns["onoise_spectrum"][2] == pytest.approx(4.07137153e-09)
+
+
+def test_wrdata_selects_named_columns(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v_node v_out\n 0 1.0 1.2\n 1e-9 0.9 1.1\n")
+    columns = read_wrdata(path, ("time", "v_out"))
+    assert list(columns) == ["time", "v_out"]
+    assert columns["v_out"].tolist() == [1.2, 1.1]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    (" frequency onoise_spectrum\n", "no data"),
+    (NGSPICE_AC, "repeated"),
+    (" 1.0 2.0\n 2.0 3.0\n", "wr_vecnames"),
+    (NGSPICE_NOISE + " 3.98e+00\n", "fields"),
+    (NGSPICE_NOISE + " 3.98e+00 4.0e-09 5.0e-09\n", "fields"),
+    (NGSPICE_NOISE + " 3.98e+00 nan\n", "non-finite"),
+    (NGSPICE_NOISE + " 3.98e+00 -inf\n", "non-finite"),
+    (NGSPICE_NOISE + " Warning: trouble\n", "not a number"),
+    (NGSPICE_NOISE + "\n 3.98e+00  4.0e-09\n", "blank line"),
+])
+def test_wrdata_rejects(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_wrdata(path)
+
+
+def test_wrdata_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(InputError, match="not found"):
+        read_wrdata(tmp_path / "absent.txt")
+    path = tmp_path / "noise.txt"
+    path.write_text(NGSPICE_NOISE)
+    with pytest.raises(InputError, match="missing column inoise_spectrum"):
+        read_wrdata(path, ("frequency", "inoise_spectrum"))
+
+
+# ---------------------------------------------------------------------------
+# name = value reader
+# ---------------------------------------------------------------------------
+
+def test_values_read(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# ramp\nphotocurrent_a = 1e-9\n\n  temp_c=-40\n"
+                    "cds_t_s = 2.0E-05\n")
+    assert read_values(path, ("temp_c",)) == {
+        "photocurrent_a": 1e-9, "temp_c": -40.0, "cds_t_s": 20e-6}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no values"),
+    ("photocurrent_a = 1e-9\nphotocurrent_a = 2e-9\n", "duplicate"),
+    ("photocurrent_a = 1n\n", "not a number"),
+    ("photocurrent_a = nan\n", "non-finite"),
+    ("photocurrent_a 1e-9\n", "garbled"),
+    ("photocurrent_a = 1e-9 A\n", "garbled"),
+    ("photocurrent_a = \n", "garbled"),
+    ("temp_c = 27\n", "missing photocurrent_a"),
+])
+def test_values_reject(tmp_path, text, message):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_values(path, ("photocurrent_a",))
+
+
+def test_values_reject_missing_file(tmp_path):
+    with pytest.raises(InputError, match="not found"):
+        read_values(tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------------------
+# noise_post
+# ---------------------------------------------------------------------------
+
+def test_noise_post_typical_case():
+    case = load_generator()
+    completed = run_post("noise_post", CASES / "noise_typical")
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+    assert list(result) == ["enc_e", "enc_weighted_e", "enc_ktc_e",
+                            "cnode_ff", "csc_gain_ramp", "cds_gain_ramp",
+                            "conversion_uv_per_e"]
+
+    cnode = case["CNODE"]
+    csc_gain = case["CSC_GAIN"]
+    conversion = csc_gain * case["CDS_GAIN"] / cnode
+    white, pole, interval = case["WHITE_PSD"], case["POLE"], case["CDS_T"]
+    power = (math.pi * pole * white
+             * (1 - math.exp(-2 * math.pi * pole * interval))
+             - 2 * white * pole ** 2 / 10e6)
+    weighted = math.sqrt(power) / conversion / CHARGE
+    ktc = (math.sqrt(BOLTZMANN * (case["TEMP_C"] + ZERO_C) / case["C_CDS"])
+           / csc_gain * cnode / CHARGE)
+
+    assert result["cnode_ff"] == pytest.approx(950.0, rel=1e-5)
+    assert result["csc_gain_ramp"] == pytest.approx(40.0, rel=1e-5)
+    assert result["cds_gain_ramp"] == pytest.approx(2.0, rel=1e-5)
+    assert result["conversion_uv_per_e"] == pytest.approx(
+        conversion * CHARGE * 1e6, rel=1e-5)
+    assert result["enc_weighted_e"] == pytest.approx(weighted, rel=1e-4)
+    assert result["enc_ktc_e"] == pytest.approx(ktc, rel=1e-5)
+    assert result["enc_e"] == pytest.approx(math.hypot(weighted, ktc),
+                                            rel=1e-4)
+
+
+def test_noise_post_garbled_case():
+    assert_failed(run_post("noise_post", CASES / "noise_garbled"))
+
+
+def rewrite(path, change):
+    path.write_text(change(path.read_text()))
+
+
+def replace_line(number, text):
+    def change(content):
+        lines = content.splitlines(keepends=True)
+        lines[number] = text
+        return "".join(lines)
+    return change
+
+
+NOISE_FAULTS = {
+    "missing psd":       ("noise_psd.txt", None),
+    "missing ramp":      ("noise_ramp.txt", None),
+    "missing params":    ("noise_params.txt", None),
+    "empty psd":         ("noise_psd.txt", lambda text: ""),
+    "missing column":    ("noise_ramp.txt",
+                          lambda text: text.replace("v_csc", "v_cs2", 1)),
+    "nan in psd":        ("noise_psd.txt",
+                          replace_line(40, " 2.5e+00 nan\n")),
+    "text in ramp":      ("noise_ramp.txt",
+                          replace_line(700, "Note: timestep too small\n")),
+    "missing parameter": ("noise_params.txt",
+                          lambda text: text.replace("c_cds_f", "# c_cds_f")),
+    "garbled parameter": ("noise_params.txt",
+                          lambda text: text.replace("temp_c = 85",
+                                                    "temp_c = 85C")),
+    "narrow band":       ("noise_params.txt",
+                          lambda text: text.replace("f2_hz = 10000000",
+                                                    "f2_hz = 20000000")),
+    "swapped columns":   ("noise_ramp.txt",
+                          lambda text: text.replace("v_node", "v_temp", 1)
+                                           .replace("v_csc", "v_node", 1)
+                                           .replace("v_temp", "v_csc", 1)),
+    "flat node":         ("noise_params.txt",
+                          lambda text: text.replace("ramp_t0_s = 6e-06",
+                                                    "ramp_t0_s = 1e-06")
+                                           .replace("ramp_t1_s = 2.6e-05",
+                                                    "ramp_t1_s = 5e-06")),
+}
+
+
+@pytest.mark.parametrize("fault", list(NOISE_FAULTS))
+def test_noise_post_rejects(tmp_path, fault):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "noise_typical", folder)
+    name, change = NOISE_FAULTS[fault]
+    if change is None:
+        (folder / name).unlink()
+    else:
+        rewrite(folder / name, change)
+    assert_failed(run_post("noise_post", folder))
+
+
+def test_noise_post_without_signoff_dir():
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "SIGNOFF_DIR"}
+    completed = subprocess.run([sys.executable, "-m", "tools.noise_post"],
+                               cwd=REPOSITORY, env=environment,
+                               capture_output=True, text=True, timeout=120)
+    assert_failed(completed)
+
+
+# ---------------------------------------------------------------------------
+# ramp_post
+# ---------------------------------------------------------------------------
+
+def test_ramp_post_typical_case():
+    case = load_generator()
+    completed = run_post("ramp_post", CASES / "ramp_typical")
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+    assert list(result) == ["swing_v", "inl_pct", "cnode_ff"]
+    assert result["swing_v"] == pytest.approx(case["expected_ramp_swing"](),
+                                              rel=1e-3)
+    assert result["inl_pct"] <= 1.0
+    assert result["inl_pct"] == pytest.approx(1.0, rel=2e-3)
+    assert result["cnode_ff"] == pytest.approx(950.0, rel=1e-5)
+
+
+def test_ramp_post_garbled_case():
+    assert_failed(run_post("ramp_post", CASES / "ramp_garbled"))
+
+
+RAMP_FAULTS = {
+    "missing ramp":      ("ramp.txt", None),
+    "missing params":    ("ramp_params.txt", None),
+    "empty ramp":        ("ramp.txt", lambda text: ""),
+    "missing column":    ("ramp.txt",
+                          lambda text: text.replace("v_col", "v_out", 1)),
+    "nan in ramp":       ("ramp.txt",
+                          replace_line(1500, " 1.4990e-05 nan 0.99\n")),
+    "text in ramp":      ("ramp.txt",
+                          replace_line(1500, "doAnalyses: TRAN: aborted\n")),
+    "missing parameter": ("ramp_params.txt",
+                          lambda text: text.replace("photocurrent_a = 5e-10",
+                                                    "")),
+    "duplicate parameter": ("ramp_params.txt",
+                            lambda text: text + "ramp_t0_s = 5e-06\n"),
+    "start after end":   ("ramp_params.txt",
+                          lambda text: text.replace("ramp_t0_s = 4e-06",
+                                                    "ramp_t0_s = 3.1e-05")),
+}
+
+
+@pytest.mark.parametrize("fault", list(RAMP_FAULTS))
+def test_ramp_post_rejects(tmp_path, fault):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "ramp_typical", folder)
+    name, change = RAMP_FAULTS[fault]
+    if change is None:
+        (folder / name).unlink()
+    else:
+        rewrite(folder / name, change)
+    assert_failed(run_post("ramp_post", folder))
+
+
+def test_cases_match_their_generator(tmp_path):
+    # The committed cases must be what the generator writes today
+    copy = tmp_path / "cases"
+    copy.mkdir()
+    shutil.copy(CASES / "make_noise_ramp_cases.py", copy)
+    subprocess.run([sys.executable, str(copy / "make_noise_ramp_cases.py")],
+                   check=True, timeout=120)
+    for folder in ("noise_typical", "noise_garbled", "ramp_typical",
+                   "ramp_garbled"):
+        for path in sorted((CASES / folder).iterdir()):
+            assert (copy / folder / path.name).read_bytes() == \
+                path.read_bytes(), f"{folder}/{path.name} is stale"

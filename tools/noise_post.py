@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# noise_post.py  Noise bench figures in electrons
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from tools.cds_noise import (CHARGE, enc_electrons, ktc_electrons,
+                             total_electrons, weighted_output_noise)
+from tools.ramp import node_capacitance, slope_fit
+from tools.readers import read_values, read_wrdata
+
+PARAMETERS = ("photocurrent_a", "ramp_t0_s", "ramp_t1_s", "cds_t_s",
+              "f1_hz", "f2_hz", "c_cds_f", "temp_c")
+
+# The node falls, the CSC output rises and the CDS output falls
+NODE_SIGN = -1
+CSC_SIGN  = +1
+OUT_SIGN  = -1
+
+
+def _slope(time, values, t0, t1, name, expected_sign):
+    slope, _ = slope_fit(time, values, t0, t1)
+    if slope == 0.0 or (slope > 0) != (expected_sign > 0):
+        direction = "fall" if expected_sign < 0 else "rise"
+        raise ValueError(f"{name} slope is {slope:.6g} V/s, "
+                         f"but it should {direction}")
+    return slope
+
+
+def measure(folder):
+    folder = Path(folder)
+    params = read_values(folder / "noise_params.txt", PARAMETERS)
+    spectrum = read_wrdata(folder / "noise_psd.txt",
+                           ("frequency", "onoise_spectrum"))
+    ramp = read_wrdata(folder / "noise_ramp.txt",
+                       ("time", "v_node", "v_csc", "v_out"))
+
+    # ramp slopes
+    current = params["photocurrent_a"]
+    t0 = params["ramp_t0_s"]
+    t1 = params["ramp_t1_s"]
+    time = ramp["time"]
+    node_slope = _slope(time, ramp["v_node"], t0, t1, "v_node", NODE_SIGN)
+    csc_slope = _slope(time, ramp["v_csc"], t0, t1, "v_csc", CSC_SIGN)
+    out_slope = _slope(time, ramp["v_out"], t0, t1, "v_out", OUT_SIGN)
+
+    # gains and node capacitance
+    duration = t1 - t0
+    cnode = node_capacitance(current, duration, node_slope * duration,
+                             expected_sign=NODE_SIGN)
+    csc_gain = abs(csc_slope / node_slope)
+    cds_gain = abs(out_slope / csc_slope)
+    conversion = 1.0 / node_capacitance(current, duration,
+                                        out_slope * duration,
+                                        expected_sign=OUT_SIGN)
+
+    # weighted noise and kT/C
+    vrms = weighted_output_noise(spectrum["frequency"],
+                                 spectrum["onoise_spectrum"] ** 2,
+                                 params["cds_t_s"],
+                                 params["f1_hz"], params["f2_hz"])
+    weighted = enc_electrons(vrms, conversion)
+    ktc = ktc_electrons(params["temp_c"], params["c_cds_f"], csc_gain, cnode)
+
+    return [
+        ("enc_e",               total_electrons(weighted, ktc)),
+        ("enc_weighted_e",      weighted),
+        ("enc_ktc_e",           ktc),
+        ("cnode_ff",            cnode * 1e15),
+        ("csc_gain_ramp",       csc_gain),
+        ("cds_gain_ramp",       cds_gain),
+        ("conversion_uv_per_e", conversion * CHARGE * 1e6),
+    ]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("noise_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except ValueError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+# ---------------------------------------------------------------------------
+# readers.py  Readers for ngspice wrdata and parameter files
+# ---------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class InputError(ValueError):
+    pass
+
+
+def _read_text(path):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot read ({error})") from None
+
+
+# ---------------------------------------------------------------------------
+# wrdata tables
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path, names=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array, restricted to names when given.
+    """
+    lines = _read_text(path).splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise InputError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if not header:
+        raise InputError(f"{path}: blank header line")
+    # A complex vector, or a file written without wr_singlescale, repeats a
+    # name in the header, so a repeated name is refused rather than guessed.
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise InputError(f"{path}: repeated column {', '.join(repeated)} "
+                         "(complex data or no wr_singlescale)")
+    for name in header:
+        if _is_number(name):
+            raise InputError(f"{path}: header holds a number ({name}), "
+                             "wr_vecnames not set")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise InputError(f"{path}:{number}: blank line inside the data "
+                             "(more than one sweep)")
+        if len(fields) != len(header):
+            raise InputError(f"{path}:{number}: {len(fields)} fields, "
+                             f"header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: "
+                             f"{line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: non-finite value: "
+                             f"{line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise InputError(f"{path}: no data rows")
+
+    table = np.array(rows, dtype=float)
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    if names is None:
+        return columns
+
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise InputError(f"{path}: missing column {', '.join(missing)} "
+                         f"(found {', '.join(header)})")
+    return {name: columns[name] for name in names}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# ---------------------------------------------------------------------------
+# name = value files
+# ---------------------------------------------------------------------------
+
+_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path, names=None):
+    """Read one "name = value" a line; blank lines and # comments are skipped.
+
+    Returns a dict of name to float, and checks that every one of names is
+    present when names is given.
+    """
+    values = {}
+    for number, line in enumerate(_read_text(path).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = _ASSIGNMENT.match(line)
+        if not match:
+            raise InputError(f"{path}:{number}: garbled line {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: {text!r}") \
+                from None
+        if not math.isfinite(value):
+            raise InputError(f"{path}:{number}: non-finite value for {name}")
+        if name in values:
+            raise InputError(f"{path}:{number}: duplicate name {name}")
+        values[name] = value
+    if not values:
+        raise InputError(f"{path}: no values")
+
+    if names is not None:
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise InputError(f"{path}: missing {', '.join(missing)}")
+    return values
