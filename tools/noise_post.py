@@ -2,14 +2,13 @@
 # noise_post.py  Noise bench figures in electrons
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 from tools.cds_noise import (CHARGE, enc_electrons, ktc_electrons,
                              total_electrons, weighted_output_noise)
 from tools.ramp import node_capacitance, slope_fit
-from tools.readers import read_values, read_wrdata
+from tools.readers import post_main, read_values, read_wrdata
 
 PARAMETERS = ("photocurrent_a", "ramp_t0_s", "ramp_t1_s", "cds_t_s",
               "f1_hz", "f2_hz", "c_cds_f", "temp_c")
@@ -76,18 +75,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except ValueError as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("noise_post", measure)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,11 @@
 # ramp_post.py  Ramp bench swing, INL and node capacitance
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 from tools.ramp import cnode_from_ramp, ramp_swing
-from tools.readers import read_values, read_wrdata
+from tools.readers import post_main, read_values, read_wrdata
 
 PARAMETERS   = ("ramp_t0_s", "ramp_t1_s", "photocurrent_a")
 INL_LIMIT    = 1.0      # percent
@@ -39,18 +38,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ramp_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except ValueError as error:
-        print(f"ramp_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("ramp_post", measure)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -132,3 +134,19 @@ def read_values(path, names=None):
         if missing:
             raise InputError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def post_main(label, measure):
+    """Run a post script: measure the run folder in SIGNOFF_DIR and print its figures."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except ValueError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
