@@ -47,17 +47,17 @@ the worst over the corners or samples that the row names.
 |------------------------------|----------------|---------------------------|----------------------------|---------|
 | csc_gain                     | at least 20    | 26.9 V/V                  | ss_n40C_1v70               | met     |
 | miller_gain                  | at most 3      | 1.03 V/V                  | ff_85C_1v90                | met     |
-| noise                        | at most 100    | 321 e- (193 e- at tt)     | ss_n40C_1v70               | missed  |
-| swing                        | at least 0.6   | 0.29 V (0.75 V at tt)     | ss_n40C_1v70               | missed  |
+| noise                        | at most 100    | 321 e- (213 e- at tt)     | ss_n40C_1v70               | missed  |
+| swing                        | at least 0.6   | 0.29 V (0.59 V at tt)     | ss_n40C_1v70               | missed  |
 | ota_pm                       | at least 60    | 82.8 deg                  | ss_n40C_1v70               | met     |
 | power                        | at most 230    | 178 uW                    | tt_27C_1v80                | met     |
 | model_agreement              | at most 3      | none, model not built     |                            | pending |
 | function_typical             | at most 2      | 1.84%                     | tt_27C_1v80, 8 samples     | met     |
 | function_corners             | at most 2      | 2.27% (0.26% at tt)       | ff_85C_1v90                | missed  |
 | sequencer rows               | see the lock   | none, not built           |                            | pending |
-| noise_stretch (stretch)      | at most 50     | 321 e-                    | ss_n40C_1v70               | missed  |
+| noise_stretch (stretch)      | at most 50     | 321 e- (213 e- at tt)     | ss_n40C_1v70               | missed  |
 | offset_sigma (stretch)       | at most 2      | 26.4 mV                   | tt_27C_1v80, 20 samples    | missed  |
-| bright_reads_full_scale      | at least 0.6   | 0.38 V (0.79 V at tt)     | ss_n40C_1v70               | missed  |
+| bright_reads_full_scale      | at least 0.6   | 0.38 V (0.61 V at tt)     | ss_n40C_1v70               | missed  |
 | short_tint_ratio             | at most 2      | 23.3%                     | ff_85C_1v90                | missed  |
 
 Rows not met stand in `signoff/pending` with their reason and best figure.

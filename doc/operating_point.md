@@ -37,8 +37,8 @@ on the schematic.
 | CSC bias current               | 30 uA           | 30 uA load plus 2 uA poly load   |
 | Reset output level Vcsc0       | 0.5 V           | 0.6 V                            |
 | Miller gain                    | at most 2.5     | under 1 (csc bench)              |
-| Linearity, CSC ratio error     | near 1%         | 0.26% at 2I, frame, tt           |
-| Node capacitance               | near 0.95 pF    | 0.79 pF (noise bench ramp)       |
+| Frame ratio error at 2I        | under 2%        | 0.26% (frame, tt)                |
+| Node capacitance               | near 0.95 pF    | 0.76 pF (noise bench ramp, tt)   |
 
 Vcsc0 was raised from 0.5 to 0.6 V because the spread of the reset output
 level over mismatch reached the knee of the load at 0.35 V in one of eight
