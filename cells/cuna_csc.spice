@@ -13,8 +13,8 @@ XM2  out  vcasp  d1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2  ad=2.9 
 
 * Load
 XM3  out  vbn    vss  vss  sky130_fd_pr__nfet_01v8      w=60  l=8  nf=8  ad=8.7   as=10.9  pd=64  ps=80 $ 30 uA at 15x the bias diode, long for low gm, 1/f and current mismatch
-* Poly load in parallel sets Rout near 130 kohm, so the gain stays near 40
-* and the output time constant with C1 near 0.3 us at every corner.
+* Poly load in parallel with M3: with the degeneration it sets the gain
+* near 40 at tt and above 25 at every corner, whatever the load's ro.
 XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=450
 
 * Output clamp, active while shr is high
