@@ -42,6 +42,7 @@ LDET    det   xch.vrst  1e12
 LSUM    xch.cds  xch.xcds.sum  1e12
 LHOLD   xch.vbn  xch.vbn_hold  1e12
 LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
+LHOLDM  xch.vcm  xch.vcm_hold  1e12
 
 .control
 set wr_singlescale
