@@ -48,9 +48,11 @@ LHOLDM  xch.vcm  xch.vcm_hold  1e12
 set wr_singlescale
 set wr_vecnames
 
-noise v(xch.cds) iph dec 50 1 10meg
+* One point a summary, so the noise plot holds every device's own spectrum
+noise v(xch.cds) iph dec 50 1 10meg 1
 setplot noise1
 wrdata noise_psd.txt onoise_spectrum
+wrdata noise_devices.txt all
 
 tran 20n 22u
 let v_node = v(det)
