@@ -20,7 +20,7 @@ XCD2  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ edge dummy
 * ---- Input switch -------------------------------------------------------------
 * Low-threshold halves of equal gate area, so their channel charges cancel to
 * first order. Standard halves leave a dead band near 0.9 V at ss and -40 C.
-XSIN  a    shs   in  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron far below the 130 kohm source
+XSIN  a    shs   in  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron far below the CSC output resistance
 XSIP  a    shs_n in  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSIN, L at its minimum
 
 * ---- Clamp switch -------------------------------------------------------------

@@ -153,14 +153,31 @@ def test_values_reject_missing_file(tmp_path):
 # noise_post
 # ---------------------------------------------------------------------------
 
-def test_noise_post_typical_case():
+def add_devices(folder):
+    # One bench resistor carries the whole output spectrum
+    spectrum = read_wrdata(folder / "noise_psd.txt")
+    onoise = spectrum["onoise_spectrum"]
+    names = ("frequency", "frequency", "onoise_rload", "onoise_rload_1overf",
+             "onoise_rload_thermal", "onoise_spectrum")
+    columns = (spectrum["frequency"], spectrum["frequency"], onoise,
+               0.0 * onoise, onoise, onoise)
+    lines = [" " + " ".join(names)]
+    lines += [" " + " ".join(f"{value:.10e}" for value in row)
+              for row in zip(*columns)]
+    (folder / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_post_typical_case(tmp_path):
     case = load_generator()
-    completed = run_post("noise_post", CASES / "noise_typical")
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "noise_typical", folder)
+    add_devices(folder)
+    completed = run_post("noise_post", folder)
     assert completed.returncode == 0, completed.stderr
     result = figures(completed.stdout)
     assert list(result) == ["enc_e", "enc_weighted_e", "enc_ktc_e",
                             "cnode_ff", "csc_gain_ramp", "cds_gain_ramp",
-                            "conversion_uv_per_e"]
+                            "conversion_uv_per_e", "noise_top_share_e"]
 
     cnode = case["CNODE"]
     csc_gain = case["CSC_GAIN"]
@@ -182,6 +199,7 @@ def test_noise_post_typical_case():
     assert result["enc_ktc_e"] == pytest.approx(ktc, rel=1e-5)
     assert result["enc_e"] == pytest.approx(math.hypot(weighted, ktc),
                                             rel=1e-4)
+    assert result["noise_top_share_e"] == pytest.approx(weighted, rel=1e-4)
 
 
 def test_noise_post_garbled_case():
@@ -235,6 +253,7 @@ NOISE_FAULTS = {
 def test_noise_post_rejects(tmp_path, fault):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "noise_typical", folder)
+    add_devices(folder)
     name, change = NOISE_FAULTS[fault]
     if change is None:
         (folder / name).unlink()

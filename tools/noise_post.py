@@ -7,6 +7,7 @@ from pathlib import Path
 
 from tools.cds_noise import (CHARGE, enc_electrons, ktc_electrons,
                              total_electrons, weighted_output_noise)
+from tools.noise_shares import check_sum, device_shares, write_table
 from tools.ramp import node_capacitance, slope_fit
 from tools.readers import post_main, read_values, read_wrdata
 
@@ -30,6 +31,8 @@ def _slope(time, values, t0, t1, name, expected_sign):
 
 def measure(folder):
     folder = Path(folder)
+    table = folder / "noise_shares.txt"
+    table.unlink(missing_ok=True)
     params = read_values(folder / "noise_params.txt", PARAMETERS)
     spectrum = read_wrdata(folder / "noise_psd.txt",
                            ("frequency", "onoise_spectrum"))
@@ -63,6 +66,12 @@ def measure(folder):
     weighted = enc_electrons(vrms, conversion)
     ktc = ktc_electrons(params["temp_c"], params["c_cds_f"], csc_gain, cnode)
 
+    # device shares of the weighted noise
+    shares = device_shares(folder / "noise_devices.txt", params["cds_t_s"],
+                           params["f1_hz"], params["f2_hz"], conversion)
+    check_sum(shares, weighted)
+    write_table(table, shares, weighted)
+
     return [
         ("enc_e",               total_electrons(weighted, ktc)),
         ("enc_weighted_e",      weighted),
@@ -71,6 +80,7 @@ def measure(folder):
         ("csc_gain_ramp",       csc_gain),
         ("cds_gain_ramp",       cds_gain),
         ("conversion_uv_per_e", conversion * CHARGE * 1e6),
+        ("noise_top_share_e",   shares[0].electrons),
     ]
 
 

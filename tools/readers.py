@@ -43,12 +43,6 @@ def read_wrdata(path, names=None):
     header = lines[0].split()
     if not header:
         raise InputError(f"{path}: blank header line")
-    # A complex vector, or a file written without wr_singlescale, repeats a
-    # name in the header, so a repeated name is refused rather than guessed.
-    repeated = sorted({name for name in header if header.count(name) > 1})
-    if repeated:
-        raise InputError(f"{path}: repeated column {', '.join(repeated)} "
-                         "(complex data or no wr_singlescale)")
     for name in header:
         if _is_number(name):
             raise InputError(f"{path}: header holds a number ({name}), "
@@ -76,14 +70,30 @@ def read_wrdata(path, names=None):
         raise InputError(f"{path}: no data rows")
 
     table = np.array(rows, dtype=float)
-    columns = {name: table[:, index] for index, name in enumerate(header)}
+
+    # A complex vector, or a file written without wr_singlescale, repeats a
+    # name with other data, so such a column is refused rather than guessed.
+    # Equal copies are kept once, because "wrdata ... all" of a noise plot
+    # writes the frequency scale and the frequency vector side by side.
+    columns = {}
+    unequal = []
+    for index, name in enumerate(header):
+        if name not in columns:
+            columns[name] = table[:, index]
+        elif not np.array_equal(columns[name], table[:, index]) \
+                and name not in unequal:
+            unequal.append(name)
+    if unequal:
+        raise InputError(f"{path}: repeated column "
+                         f"{', '.join(sorted(unequal))} with unequal copies "
+                         "(complex data or no wr_singlescale)")
     if names is None:
         return columns
 
     missing = [name for name in names if name not in columns]
     if missing:
         raise InputError(f"{path}: missing column {', '.join(missing)} "
-                         f"(found {', '.join(header)})")
+                         f"(found {', '.join(columns)})")
     return {name: columns[name] for name in names}
 
 
