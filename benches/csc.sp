@@ -1,9 +1,15 @@
-CUNA CSC gain and Miller gain at the reset operating point
+CUNA CSC gain and Miller gain in the integrating state, over the swing
 * ------------------------------------------------------------------------------
-* csc.sp  CSC small-signal gains inside the whole channel
+* csc.sp  CSC small-signal gains while the channel integrates
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
+
+* CSC swing behind the rated 0.6 V at the column: 0.6 V over the CDS gain of
+* 2 and the buffer's 0.83, with the charge of the settle cycles that comes
+* before the clamp opens at tint = 20
+.param csc_swing = {0.6/(2*0.83)*(20 + settle_cycles)/20}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and detector
@@ -14,10 +20,12 @@ IREF    vdd   iref  2u
 IPH     det   0  dc 0 ac 1
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+VSWING  swing 0  {csc_swing}
+RSWING  swing 0  1meg
 
-* Reset phase levels, each through a source resistance
-VRST    rst_s   0  {vdd}
-VSHR    shr_s   0  {vdd}
+* Integrating state: reset and clamp open, input switch closed, biases held
+VRST    rst_s   0  0
+VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}
 VSEL    sel_s   0  {vdd}
 VFAST   fast_s  0  0
@@ -30,13 +38,72 @@ RFAST   fast_s  fast  1k
 XCH     det iref fast rst shr shs sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
+* DC-only paths, as in the noise bench. VSTEP lowers the integration node's
+* DC level below vrst, which walks the CSC output along its swing.
+LDET    det   dstep  1e12
+VSTEP   dstep xch.vrst  0
+LSUM    xch.cds  xch.xcds.sum  1e12
+LHOLD   xch.vbn  xch.vbn_hold  1e12
+LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
+LHOLDM  xch.vcm  xch.vcm_hold  1e12
+
 .control
-ac dec 10 10 10meg
-meas ac node_1k  find vm(det) at=1k
-meas ac out_1k   find vm(xch.csc) at=1k
-meas ac d1_1k    find vm(xch.xcsc.d1) at=1k
-let gain = out_1k / node_1k
-let miller = d1_1k / node_1k
-print gain miller
+set num_threads=1
+save det xch.csc xch.xcsc.d1 swing
+
+* ---- Reset operating point ----------------------------------------------------
+op
+set csc0 = "$&v(xch.csc)"
+set span = "$&v(swing)"
+ac lin 1 1k 1k
+let g = mag(v(xch.csc)/v(det))
+let m = mag(v(xch.xcsc.d1)/v(det))
+set gain0 = "$&g"
+set miller0 = "$&m"
+
+* ---- Steps along the swing ----------------------------------------------------
+* Each step moves the node by an eighth of the swing over the gain at the
+* last point, so the steps follow the gain as it bends.
+set gain_swing = $gain0
+set miller_max = $miller0
+set last_gain = $gain0
+set covered = 0
+set node_shift = 0
+set points = 0
+dowhile $covered < $span
+  setplot const
+  let shift = $node_shift - $span/8/$last_gain
+  set node_shift = "$&shift"
+  alter @vstep[dc] = $node_shift
+  op
+  let moved = v(xch.csc) - $csc0
+  set covered = "$&moved"
+  ac lin 1 1k 1k
+  let g = mag(v(xch.csc)/v(det))
+  let m = mag(v(xch.xcsc.d1)/v(det))
+  set last_gain = "$&g"
+  if g < $gain_swing
+    set gain_swing = "$&g"
+  end
+  if m > $miller_max
+    set miller_max = "$&m"
+  end
+  let count = $points + 1
+  set points = "$&count"
+  if count > 24
+    set covered = $span
+    set gain_swing = 0
+  end
+end
+
+setplot const
+let csc_reset_v = $csc0
+let swing_v = $span
+let gain = $gain0
+let miller = $miller_max
+let gain_swing = $gain_swing
+let points = $points
+let miller_reset = $miller0
+print csc_reset_v swing_v gain miller miller_reset gain_swing points
 .endc
 .end

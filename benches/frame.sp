@@ -4,11 +4,16 @@ CUNA channel frames at 0, I and 2I, and bright frames, with the sequencer
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
 .include common/sequencer.spice
 
-* Full-scale photocurrent at tint = 20, and the ramp signal I
-.param ifs = 0.5n
-.param iph = {ifs/4}
+* Full-scale photocurrent at the sequencer's tint, and the frame signal I, so
+* that 2I fills half of full scale
+.param ifs    = {qfs/(tint*tclk)}
+.param iph    = {ifs/4}
+.param tframe = {(reset_cycles + settle_cycles + tint + hold_cycles + read_cycles)*tclk}
+.param t0     = {tfirst_edge + startup_cycles*tclk}
+.param tstep  = {t0 + tclk}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and detector
@@ -17,11 +22,12 @@ CUNA channel frames at 0, I and 2I, and bright frames, with the sequencer
 VDD     vdd   0  pwl(0 0 5u {vdd})
 IREF    vdd   iref  pwl(0 0 5u 2u)
 
-* Frames start at 24.5 us and last 28 us. The photocurrent steps inside each
-* Reset phase: two dark frames (the first is warm-up), I, 2I, then 20 and 100
-* times full scale.
-IPH     det   0  pwl(0 0  80.5u 0  80.51u {iph}  108.5u {iph}  108.51u {2*iph}
-+                   136.5u {2*iph}  136.51u {20*ifs}  164.5u {20*ifs}  164.51u {100*ifs})
+* The photocurrent steps one cycle into each Reset phase: two dark frames
+* (the first is warm-up), I, 2I, then 20 and 100 times full scale.
+IPH     det   0  pwl(0 0  {tstep + 2*tframe} 0  {tstep + 2*tframe + 10n} {iph}
++                   {tstep + 3*tframe} {iph}  {tstep + 3*tframe + 10n} {2*iph}
++                   {tstep + 4*tframe} {2*iph}  {tstep + 4*tframe + 10n} {20*ifs}
++                   {tstep + 5*tframe} {20*ifs}  {tstep + 5*tframe + 10n} {100*ifs})
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 
@@ -32,7 +38,7 @@ XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 XCH     det iref seq_fast seq_rst seq_shr seq_shs seq_sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
-.tran 20n 194u
+.tran 20n {t0 + 6*tframe + 2u}
 
 .control
 save col det vdd#branch seq_sel seq_shr seq_shs xch.csc xch.cds xch.vrst

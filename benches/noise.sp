@@ -4,9 +4,10 @@ CUNA input-referred noise in the integrating phase
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
 
 * Ramp photocurrent, a quarter of full scale at tint = 20
-.param iramp = 0.2n
+.param iramp = {qfs/4/(20*tclk)}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and detector
@@ -17,6 +18,8 @@ IREF    vdd   iref  2u
 IPH     det   0  dc 0 ac 1 pwl(0 0 1u 0 1.001u {iramp})
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+VIRAMP  iramp 0  {iramp}
+RIRAMP  iramp 0  1meg
 
 * Integrating phase: reset and clamp open, input switch closed
 VRST    rst_s   0  0
@@ -60,7 +63,8 @@ let v_csc = v(xch.csc)
 let v_out = v(xch.cds)
 wrdata noise_ramp.txt v_node v_csc v_out
 
-echo "photocurrent_a = 2e-10" > noise_params.txt
+let photocurrent = v(iramp)[0]
+echo "photocurrent_a = $&photocurrent" > noise_params.txt
 echo "ramp_t0_s = 2e-6" >> noise_params.txt
 echo "ramp_t1_s = 21e-6" >> noise_params.txt
 echo "cds_t_s = 20e-6" >> noise_params.txt

@@ -4,21 +4,24 @@ CUNA channel supply power over one frame, with the sequencer
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
 .include common/sequencer.spice
 
-* Mid-scale photocurrent
-.param iph = 0.35n
+* Half of full scale
+.param iph    = {qfs/2/(tint*tclk)}
+.param tframe = {(reset_cycles + settle_cycles + tint + hold_cycles + read_cycles)*tclk}
+.param t0     = {tfirst_edge + startup_cycles*tclk}
 
 VDD     vdd   0  pwl(0 0 5u {vdd})
 IREF    vdd   iref  pwl(0 0 5u 2u)
-IPH     det   0  pwl(0 0 24u 0 24.01u {iph})
+IPH     det   0  pwl(0 0 {t0} 0 {t0 + 10n} {iph})
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 
 XCH     det iref seq_fast seq_rst seq_shr seq_shs seq_sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
-.tran 20n 82u
+.tran 20n {t0 + 2*tframe + 2u}
 
 .control
 save vdd vdd#branch seq_sel col

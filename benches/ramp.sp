@@ -4,9 +4,14 @@ CUNA integration ramp at the column for swing and INL
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
 
-* About 1.4 times full scale, so the ramp runs past the end of the range
-.param iramp = 1.05n
+* 1.4 times full scale at tint = 20, so the ramp runs past the end of the range
+.param iramp  = {1.4*qfs/(20*tclk)}
+.param tstart = {1u}
+.param trst   = {reset_cycles*tclk}
+.param tclamp = {(reset_cycles + settle_cycles)*tclk}
+.param tstop  = {tclamp + 24u}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and detector
@@ -14,13 +19,18 @@ CUNA integration ramp at the column for swing and INL
 
 VDD     vdd   0  {vdd}
 IREF    vdd   iref  2u
-IPH     det   0  pwl(0 0 1u 0 1.001u {iramp})
+IPH     det   0  pwl(0 0 {tstart} 0 {tstart + 1n} {iramp})
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+VIRAMP  iramp 0  {iramp}
+RIRAMP  iramp 0  1meg
+VTCL    tcl   0  {tclamp}
+RTCL    tcl   0  1meg
 
-* Reset to 2 us, Settle to 4 us, then integrate with the column selected
-VRST    rst_s   0  pwl(0 {vdd} 2u {vdd} 2.002u 0)
-VSHR    shr_s   0  pwl(0 {vdd} 4u {vdd} 4.002u 0)
+* Reset and Settle as the sequencer times them, then integrate with the
+* column selected
+VRST    rst_s   0  pwl(0 {vdd} {trst} {vdd} {trst + 2n} 0)
+VSHR    shr_s   0  pwl(0 {vdd} {tclamp} {vdd} {tclamp + 2n} 0)
 VSHS    shs_s   0  {vdd}
 VSEL    sel_s   0  {vdd}
 VFAST   fast_s  0  0
@@ -33,15 +43,21 @@ RFAST   fast_s  fast  1k
 XCH     det iref fast rst shr shs sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
+.tran 20n {tstop}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 28u
+run
 let v_col = v(col)
 let v_node = v(det)
 wrdata ramp.txt v_col v_node
-echo "ramp_t0_s = 4.1e-6" > ramp_params.txt
-echo "ramp_t1_s = 27e-6" >> ramp_params.txt
-echo "photocurrent_a = 1.05e-9" >> ramp_params.txt
+* The window opens once the CDS output follows the ramp after the clamp
+let t0 = v(tcl)[0] + 0.5e-6
+let t1 = v(tcl)[0] + 23e-6
+let photocurrent = v(iramp)[0]
+echo "ramp_t0_s = $&t0" > ramp_params.txt
+echo "ramp_t1_s = $&t1" >> ramp_params.txt
+echo "photocurrent_a = $&photocurrent" >> ramp_params.txt
 .endc
 .end

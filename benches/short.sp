@@ -4,26 +4,30 @@ CUNA frames at the shortest integration time, up to full scale
 * ------------------------------------------------------------------------------
 
 .include ../cells/cuna_channel.spice
+.include common/frame.spice
 .include common/sequencer.spice
 
 .param tint = 4
 
-* Full-scale photocurrent at tint = 4, five times that at tint = 20
-.param ifs = 3.75n
+* Full-scale photocurrent at tint = 4
+.param ifs    = {qfs/(tint*tclk)}
+.param tframe = {(reset_cycles + settle_cycles + tint + hold_cycles + read_cycles)*tclk}
+.param t0     = {tfirst_edge + startup_cycles*tclk}
+.param tstep  = {t0 + tclk}
 
 VDD     vdd   0  pwl(0 0 5u {vdd})
 IREF    vdd   iref  pwl(0 0 5u 2u)
 
-* Frames start at 24.5 us and last 12 us: two dark frames (the first is
-* warm-up), half scale, then full scale
-IPH     det   0  pwl(0 0 48.5u 0 48.51u {ifs/2} 60.5u {ifs/2} 60.51u {ifs})
+* Two dark frames (the first is warm-up), half scale, then full scale
+IPH     det   0  pwl(0 0 {tstep + 2*tframe} 0 {tstep + 2*tframe + 10n} {ifs/2}
++                   {tstep + 3*tframe} {ifs/2} {tstep + 3*tframe + 10n} {ifs})
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 
 XCH     det iref seq_fast seq_rst seq_shr seq_shs seq_sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
-.tran 20n 74u
+.tran 20n {t0 + 4*tframe + 2u}
 
 .control
 save col seq_sel

@@ -14,34 +14,42 @@ XMP0  vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  a
 
 * Load bias, shared line
 XMP1  vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ 2 uA
-XMN2  vbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=8  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ the load runs at 15x this diode
+XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8  w=2  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ the load runs at 15x this diode
+XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=269 $ 15 times the load's degeneration
 
 * Cascode bias
-XMC   vcasp_raw vcasp_raw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=7 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ weak diode sits near Vsg2 plus 0.2 V, leaving M1 just saturated
+* The diode copies M2's current density under a 0.33 V drop, so M1's drain
+* sits that far below vdd at every corner, less its degeneration
+XRCS  vdd   vcs   vss  sky130_fd_pr__res_high_po  w=0.35  l=361 $ 330 kohm
+XMC   vcasp_raw vcasp_raw vcs vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.35 as=0.35 pd=3 ps=3 $ M2's density at 1 uA
 XMN3  vcasp_raw iref vss vss sky130_fd_pr__nfet_01v8 w=1  l=4  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ 1 uA
 
 * ------------------------------------------------------------------------------
 * Reset level and clamp references
 * ------------------------------------------------------------------------------
 
-* String: 4 uA from the top, the CDS reference at the top, 0.25 uA leaves
-* at the clamp tap
-XMP3  vcm_raw vbp vdd   vdd  sky130_fd_pr__pfet_01v8  w=8  l=4  nf=1  ad=2.3   as=2.3   pd=16.6 ps=16.6 $ 4 uA
-XRC   vcm_raw vtop vss sky130_fd_pr__res_high_po  w=0.35  l=40 $ vcm 0.15 V above the clamp level
-XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=136 $ 0.45 V above the reset output level
-XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=181 $ 0.6 V, the CSC output after reset, 3 sigma of spread above the load's knee
+* String across the supply, the CDS reference at the top, 0.25 uA leaves at
+* the clamp tap. Its taps follow vdd, so the reset output level sits lower at
+* 1.7 V, where the cascode leaves less room above the swing, and higher at
+* 1.9 V and 85 C, where the degenerated load's knee is highest.
+XRT   vdd   vcm_raw vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
+XRC   vcm_raw vtop vss sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
+XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ 0.3 V above the reset output level
+XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=207 $ 0.75 V at 1.8 V, the CSC output after reset, clear of the degenerated load's knee
 
 * Clamp gate: a copy of the clamp device conducting 0.25 uA at the clamp level
-XMCD  vclp  vclp  vtop  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8  l=0.5  nf=2  ad=1.2  as=2.3  pd=9.2  ps=18 $ same as the channel's clamp device
+XMCD  vclp  vclp  vtop  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32  l=0.5  nf=8  ad=4.6  as=5.8  pd=37  ps=46 $ same as the channel's clamp device
 XMN4  vclp  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5 l=8  nf=1  ad=0.15  as=0.15  pd=2    ps=2 $ about 0.25 uA
 
 * Replica of the CSC at half current; its output X is held at vref0
 XM1R  d1r   vrst  s1r   s1r  sky130_fd_pr__pfet_01v8_lvt  w=35  l=1  nf=4  ad=5.8  as=7.2  pd=21  ps=27 $ half of M1, same finger
 * Two units in series give exactly twice the CSC's degeneration, heads included
-XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=4  l=28
-XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=4  l=28
-XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ half of M2
-XM3R  x     vbn   vss   vss  sky130_fd_pr__nfet_01v8      w=30  l=8  nf=4  ad=4.4  as=6.5  pd=32   ps=48 $ half of M3
+XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
+XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
+XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2  ad=2.9  as=5.8  pd=21   ps=42 $ half of M2
+XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8      w=15  l=4  nf=2  ad=2.2  as=4.4  pd=16   ps=32 $ half of M3
+XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=74
+XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=74
 XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=450 $ twice the CSC's poly load
 XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=450
 
@@ -56,7 +64,7 @@ XMA1  na    xs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.5
 XMA2  g     rs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ pair
 XMA3  na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=2  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ mirror, diode on the replica side
 XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=2  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ mirror
-XCG   g     vss   sky130_fd_pr__cap_mim_m3_1  w=45  l=45 $ 4 pF, dominant pole of the replica loop
+XCG   g     vss   sky130_fd_pr__cap_mim_m3_1  w=70  l=70 $ 10 pF, dominant pole of the replica loop
 
 * Native follower drives vrst: it sources the reset charge of a bright pixel
 XMF   vdd   g     vrst  vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.6  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ gate near vrst, inside the amplifier's range

@@ -31,9 +31,9 @@ XIFST2  fast_n vss vss vdd vdd fast_b  sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 
 XBIAS   iref fast_b vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd vss  cuna_bias
-XHOLD   vbn vbn_hold rst_b vss                                          cuna_hold
-XHOLDC  vcasp vcasp_hold rst_b vss                                      cuna_hold
-XHOLDM  vcm vcm_hold rst_b vss                                          cuna_hold
+XHOLD   vbn vbn_hold rst_b rst_n vdd vss                                cuna_hold
+XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hold
+XHOLDM  vcm vcm_hold rst_b rst_n vdd vss                                cuna_hold
 XRESET  det vrst rst_n vdd                                              cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd vss                  cuna_csc
 XCDS    csc cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd vss  cuna_cds

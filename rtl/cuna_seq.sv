@@ -19,8 +19,8 @@ module cuna_seq #(
 );
 
     localparam int STARTUP_CYCLES = 16;
-    localparam int RESET_CYCLES   = 2;
-    localparam int SETTLE_CYCLES  = 2;
+    localparam int RESET_CYCLES   = 4;
+    localparam int SETTLE_CYCLES  = 3;
     localparam int HOLD_CYCLES    = 1;
     localparam int TINT_MIN       = 4;
 

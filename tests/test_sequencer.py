@@ -21,20 +21,48 @@ TOLERANCE_S = 20e-9
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 INCLUDE = re.compile(r"^(\.inc(?:lude)?\s+)\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
-# Phase lengths in seconds at a 1 MHz clock
-EXPECTED_TINT_20 = {
-    "fast_delay": 0.5e-6,
-    "fast_len":   16e-6,
-    "reset_len":  2e-6,
-    "settle_len": 2e-6,
-    "cds_len":    20e-6,
-    "hold_len":   1e-6,
-    "read_len":   3e-6,
-    "addr_step":  1e-6,
-    "addr0_len":  1e-6,
-    "frame_len":  28e-6,
-}
-EXPECTED_TINT_2 = dict(EXPECTED_TINT_20, cds_len=4e-6, frame_len=12e-6)
+FRAME = ROOT / "benches" / "common" / "frame.spice"
+PARAM = re.compile(r"^\.param\s+([a-z_]+)\s*=\s*([0-9.]+)(u?)\s*$")
+
+
+def frame_timing(path=FRAME):
+    """Clock period in seconds and phase lengths in cycles from the bench file."""
+    values = {}
+    for line in path.read_text().splitlines():
+        match = PARAM.match(line.strip())
+        if match:
+            name, number, micro = match.groups()
+            values[name] = float(number) * (1e-6 if micro else 1.0)
+    needed = ("tclk", "startup_cycles", "reset_cycles", "settle_cycles",
+              "hold_cycles", "read_cycles", "tfirst_edge")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def expected_lengths(tint, timing):
+    clock = timing["tclk"]
+    cycles = {name: int(timing[f"{name}_cycles"])
+              for name in ("startup", "reset", "settle", "hold", "read")}
+    frame = cycles["reset"] + cycles["settle"] + tint + cycles["hold"] + cycles["read"]
+    return {
+        "fast_delay": timing["tfirst_edge"] - 8e-6,
+        "fast_len":   cycles["startup"] * clock,
+        "reset_len":  cycles["reset"] * clock,
+        "settle_len": cycles["settle"] * clock,
+        "cds_len":    tint * clock,
+        "hold_len":   cycles["hold"] * clock,
+        "read_len":   cycles["read"] * clock,
+        "addr_step":  clock,
+        "addr0_len":  clock,
+        "frame_len":  frame * clock,
+    }
+
+
+TIMING = frame_timing()
+EXPECTED_TINT_20 = expected_lengths(20, TIMING)
+EXPECTED_TINT_2 = expected_lengths(4, TIMING)
 
 
 # ------------------------------------------------------------------------------
@@ -130,6 +158,20 @@ def test_frame_at_default_tint(vvp, tmp_path):
 def test_short_tint_raised_to_floor(vvp, tmp_path):
     figures, _ = run_case(tmp_path, tint=2)
     check(figures, EXPECTED_TINT_2)
+
+
+def test_frame_timing_read_from_bench_file():
+    assert TIMING["tclk"] == pytest.approx(1e-6)
+    assert EXPECTED_TINT_20["frame_len"] == pytest.approx(
+        (TIMING["reset_cycles"] + TIMING["settle_cycles"] + 20
+         + TIMING["hold_cycles"] + TIMING["read_cycles"]) * 1e-6)
+
+
+def test_frame_timing_missing_entry_fails(tmp_path):
+    broken = tmp_path / "frame.spice"
+    broken.write_text(FRAME.read_text().replace(".param settle_cycles", "* settle"))
+    with pytest.raises(ValueError):
+        frame_timing(broken)
 
 
 def test_check_rejects_swapped_lengths():
