@@ -39,27 +39,35 @@ XCH     det iref fast rst shr shs sel col vdd 0  cuna_channel
 CCOL    col   0  2p
 
 * DC-only paths, as in the noise bench. VSTEP lowers the integration node's
-* DC level below vrst, which walks the CSC output along its swing.
+* DC level below vrst, which walks the CSC output along its swing. The load's
+* gate follows the CSC output at DC through EHOLD at the reset point, as the
+* hold samples it, and stays at that level through the walk.
 LDET    det   dstep  1e12
 VSTEP   dstep xch.vrst  0
 LSUM    xch.cds  xch.xcds.sum  1e12
-LHOLD   xch.vbn  xch.vbn_hold  1e12
+LHOLD   hold  xch.vbn_hold  1e12
+EHOLD   hold  hfix  xch.csc 0  1
+VHFIX   hfix  0  0
 LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.vcm_hold  1e12
 
 .control
 set num_threads=1
-save det xch.csc xch.xcsc.d1 swing
+save det xch.csc xch.xcsc.d1 xch.vbn_hold swing
 
 * ---- Reset operating point ----------------------------------------------------
 op
 set csc0 = "$&v(xch.csc)"
 set span = "$&v(swing)"
+let held = v(xch.vbn_hold)
+set held = "$&held"
 ac lin 1 1k 1k
 let g = mag(v(xch.csc)/v(det))
 let m = mag(v(xch.xcsc.d1)/v(det))
 set gain0 = "$&g"
 set miller0 = "$&m"
+alter @ehold[gain] = 0
+alter @vhfix[dc] = $held
 
 * ---- Steps along the swing ----------------------------------------------------
 * Each step moves the node by an eighth of the swing over the gain at the

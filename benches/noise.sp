@@ -43,7 +43,7 @@ CCOL    col   0  2p
 * adds no noise.
 LDET    det   xch.vrst  1e12
 LSUM    xch.cds  xch.xcds.sum  1e12
-LHOLD   xch.vbn  xch.vbn_hold  1e12
+LHOLD   xch.csc  xch.vbn_hold  1e12
 LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.vcm_hold  1e12
 

@@ -39,8 +39,8 @@ XISEL2  sel_n  0 0 vdd vdd sel_b   sky130_fd_sc_hd__inv_1
 XIFST1  fast   0 0 vdd vdd fast_n  sky130_fd_sc_hd__inv_1
 XIFST2  fast_n 0 0 vdd vdd fast_b  sky130_fd_sc_hd__inv_1
 
-XBIAS   iref fast_b vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0    cuna_bias
-XHOLD   vbn vbn_hold rst_b rst_n vdd 0                                          cuna_hold
+XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_bias
+XHOLD   csc vbn_hold rst_b rst_n vdd 0                                          cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd 0                                      cuna_hold
 XHOLDM  vcm vcm_hold rst_b rst_n vdd 0                                          cuna_hold
 XRESET  det vrst rst_n vdd                                            cuna_reset
@@ -76,7 +76,7 @@ IPROBE  0     out  dc 0 ac 0
 * summed current over the probe current at the crossing. VSHIFT moves out
 * down from the summing node for the run at the bottom of the output range.
 LDET    det       vrst        1e12
-LHOLD   vbn       vbn_hold    1e12
+LHOLD   csc       vbn_hold    1e12
 LHOLDC  vcasp     vcasp_hold  1e12
 LHOLDM  vcm       vcm_hold    1e12
 LSUM    out       shift       1e12

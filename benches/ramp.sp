@@ -6,8 +6,11 @@ CUNA integration ramp at the column for swing and INL
 .include ../cells/cuna_channel.spice
 .include common/frame.spice
 
-* 1.4 times full scale at tint = 20, so the ramp runs past the end of the range
-.param iramp  = {1.4*qfs/(20*tclk)}
+* A first ramp at half of full scale measures the conversion gain of the
+* corner. The second is scaled to move the column by 0.8 V in 20 us, so it
+* runs past the end of the linear range at every corner, with the same
+* share of its signal before the clamp as a full-scale frame.
+.param iramp  = {0.5*qfs/(20*tclk)}
 .param tstart = {1u}
 .param trst   = {reset_cycles*tclk}
 .param tclamp = {(reset_cycles + settle_cycles)*tclk}
@@ -19,7 +22,9 @@ CUNA integration ramp at the column for swing and INL
 
 VDD     vdd   0  {vdd}
 IREF    vdd   iref  2u
-IPH     det   0  pwl(0 0 {tstart} 0 {tstart + 1n} {iramp})
+VRAMP   ramp_on 0  pwl(0 0 {tstart} 0 {tstart + 1n} 1)
+RRAMP   ramp_on 0  1meg
+BIPH    det   0  i = v(ramp_on)*v(iramp)
 CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 VIRAMP  iramp 0  {iramp}
@@ -48,6 +53,19 @@ CCOL    col   0  2p
 .control
 set wr_singlescale
 set wr_vecnames
+
+* ---- Conversion gain of the corner --------------------------------------------
+run
+let ta = v(tcl)[0] + 3e-6
+let tb = v(tcl)[0] + 8e-6
+meas tran cola find v(col) at=$&ta
+meas tran colb find v(col) at=$&tb
+let slope = (cola - colb)/(tb - ta)
+let scaled = v(iramp)[0]*0.8/(slope*20e-6)
+set scaled = "$&scaled"
+alter @viramp[dc] = $scaled
+
+* ---- Ramp past the end of the range --------------------------------------------
 run
 let v_col = v(col)
 let v_node = v(det)

@@ -2,7 +2,7 @@
 * cuna_bias.spice  Replica bias generator for the channel
 * ------------------------------------------------------------------------------
 
-.subckt cuna_bias iref fast vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd vss
+.subckt cuna_bias iref fast vrst vrst_out vbn vcasp vcm vclp vbota vbcas vbsf vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference mirrors
@@ -14,14 +14,14 @@ XMP0  vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  a
 
 * Load bias, shared line
 XMP1  vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ 2 uA
-XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8  w=2  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ the load runs at 15x this diode
-XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=269 $ 15 times the load's degeneration
+XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ a fifteenth of the load, whose replica runs at half its current
+XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=214 $ 15 times the load's degeneration
 
 * Cascode bias
 * The diode copies M2's current density under a 0.33 V drop, so M1's drain
 * sits that far below vdd at every corner, less its degeneration
-XRCS  vdd   vcs   vss  sky130_fd_pr__res_high_po  w=0.35  l=361 $ 330 kohm
-XMC   vcasp_raw vcasp_raw vcs vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.35 as=0.35 pd=3 ps=3 $ M2's density at 1 uA
+XRCS  vdd   vcs   vss  sky130_fd_pr__res_high_po  w=0.35  l=328 $ 300 kohm
+XMC   vcasp_raw vcasp_raw vcs vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ M2's density at 1 uA
 XMN3  vcasp_raw iref vss vss sky130_fd_pr__nfet_01v8 w=1  l=4  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ 1 uA
 
 * ------------------------------------------------------------------------------
@@ -46,12 +46,12 @@ XM1R  d1r   vrst  s1r   s1r  sky130_fd_pr__pfet_01v8_lvt  w=35  l=1  nf=4  ad=5.
 * Two units in series give exactly twice the CSC's degeneration, heads included
 XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
 XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
-XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  nf=2  ad=2.9  as=5.8  pd=21   ps=42 $ half of M2
-XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8      w=15  l=4  nf=2  ad=2.2  as=4.4  pd=16   ps=32 $ half of M3
-XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=74
-XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=74
-XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=450 $ twice the CSC's poly load
-XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=450
+XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8  as=8.7  pd=42   ps=63 $ half of M2
+XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8_lvt  w=30  l=1  nf=4  ad=3.9  as=4.8  pd=32   ps=40 $ half of M3
+XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
+XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
+XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=700 $ twice the CSC's poly load
+XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=700
 
 * Error amplifier: both inputs shifted up by PMOS followers into an NMOS
 * pair, so the output reaches the 1.0 to 1.7 V that vrst needs over corners
@@ -62,14 +62,30 @@ XML2  vss   vref0 rs    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  nf=1  ad=0.5
 XMN9  tail  iref  vss   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=4 nf=1  ad=0.15  as=0.15  pd=2    ps=2 $ 0.5 uA tail, low gm for the loop
 XMA1  na    xs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ pair
 XMA2  g     rs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ pair
-XMA3  na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=2  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ mirror, diode on the replica side
-XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=2  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ mirror
-XCG   g     vss   sky130_fd_pr__cap_mim_m3_1  w=70  l=70 $ 10 pF, dominant pole of the replica loop
+XMA3  na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=1  ad=0.44  as=0.44  pd=3.6  ps=3.6 $ mirror, diode on the replica side, wide enough to centre na on g over the corners
+XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=1  ad=0.44  as=0.44  pd=3.6  ps=3.6 $ mirror
 
-* Native follower drives vrst: it sources the reset charge of a bright pixel
-XMF   vdd   g     vrst  vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.6  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ gate near vrst, inside the amplifier's range
-XMN10 vrst  iref  vss   vss  sky130_fd_pr__nfet_01v8      w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ 2 uA pull-down
-XCR   vrst  vss   sky130_fd_pr__cap_mim_m3_1  w=22  l=22 $ 1 pF, keeps the follower pole above the loop crossing
+* Compensation. The replica's output pole lies near 1 MHz because of its poly
+* load, so the zero of XRZ is placed close to it.
+XCG   g     gz    sky130_fd_pr__cap_mim_m3_1  w=120  l=120 $ 29 pF, dominant pole of the replica loop
+XRZ   gz    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=4
+
+* Start-up aid. While fast is high, up to 10 uA charges g through a native
+* follower from x. It conducts only while x sits far above vref0, that is
+* while vrst is still low, so it stops short of the working point and the
+* loop finishes. The amplifier's tail alone needs 35 to 50 us to slew g.
+XMI1  fast_n fast   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6
+XMI2  fast_n fast   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.15  as=0.15  pd=2    ps=2
+XMB1  nc    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8      w=20   l=4     nf=1  ad=5.8   as=5.8   pd=40.6 ps=40.6 $ 10 uA
+XMB3  nb    fast_n nc    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ switch
+XMB2  nb    x      g     vss  sky130_fd_pr__nfet_03v3_nvt  w=1    l=0.9   nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ off in operation, where g sits 0.3 V or more above x
+
+* Native follower drives vrst: it sources the reset charge of a bright pixel.
+* Its output is a separate port, vrst_out, so that a testbench can open the
+* loop between it and vrst. The channel joins the two.
+XMF   vdd   g     vrst_out vss  sky130_fd_pr__nfet_03v3_nvt  w=4  l=0.6  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ gate near vrst, inside the amplifier's range
+XMN10 vrst_out iref  vss   vss  sky130_fd_pr__nfet_01v8      w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ 2 uA pull-down
+XCR   vrst_out vss   sky130_fd_pr__cap_mim_m3_1  w=22  l=22 $ 1 pF, keeps the follower pole above the loop crossing
 
 * ------------------------------------------------------------------------------
 * OTA and buffer biases

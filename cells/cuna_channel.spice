@@ -30,8 +30,8 @@ XIFST2  fast_n vss vss vdd vdd fast_b  sky130_fd_sc_hd__inv_1
 * Signal path
 * ------------------------------------------------------------------------------
 
-XBIAS   iref fast_b vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd vss  cuna_bias
-XHOLD   vbn vbn_hold rst_b rst_n vdd vss                                cuna_hold
+XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd vss  cuna_bias
+XHOLD   csc vbn_hold rst_b rst_n vdd vss                                cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hold
 XHOLDM  vcm vcm_hold rst_b rst_n vdd vss                                cuna_hold
 XRESET  det vrst rst_n vdd                                              cuna_reset

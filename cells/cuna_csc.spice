@@ -9,25 +9,20 @@ XM1  d1   in     s1   s1   sky130_fd_pr__pfet_01v8_lvt  w=70  l=1  nf=8  ad=11.5
 * Source degeneration of about 1/gm1 halves the curvature of the
 * exponential input device over the signal swing, at 80 mV of headroom.
 XRS  vdd  s1     vdd  sky130_fd_pr__res_high_po  w=5.73  l=40 $ wide, because its mismatch moves the reset output level directly
-XM2  out  vcasp  d1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8   as=8.7   pd=42  ps=63 $ wide for a low knee, so the Miller gain stays low at the top of the swing at ss
+XM2  out  vcasp  d1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=80  l=1  nf=8  ad=11.6  as=13.1  pd=84  ps=95 $ wide for a low knee, so the Miller gain stays low at the top of the swing at ss
 
 * Load
-XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8      w=30  l=4  nf=4  ad=4.4   as=6.5   pd=32  ps=48 $ 30 uA at 15x the bias diode, long for 1/f and current mismatch
-* Degeneration of the load. About 0.25 V across 8.4 kohm replaces most of
-* the load's current noise, 1/f included, by the resistor's, which is about
-* a third of it.
-XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=74
+XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7   as=8.7   pd=64  ps=72 $ low threshold and wide, so the load, diode-connected during reset, sets the output near 0.72 V
+* Degeneration of the load. About 0.2 V across 6.7 kohm replaces most of the
+* load's current noise, 1/f included, by the resistor's, which is about a
+* third of it.
+XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=59
 * Poly load in parallel with M3, which sets the gain near 60 at tt, 50 at
 * ff_85C_1v90 and 70 at ss_n40C_1v70
-XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=450
+XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=700
 
 * Output clamp, active while shr is high
 XMS  out  shr_n  cl   vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.15 nf=2  ad=1.2   as=2.3   pd=9.2  ps=18 $ switch, off through the CDS interval
 XMC  vss  vclp   cl   vdd  sky130_fd_pr__pfet_01v8_lvt  w=32  l=0.5  nf=8  ad=4.6   as=5.8   pd=37  ps=46 $ follower clamp, sinks a 100x full-scale pixel's current within 0.1 V
-
-* Wire load estimates
-CW_IN   in   vss  8f
-CW_OUT  out  vss  12f
-CW_D1   d1   vss  4f
 
 .ends cuna_csc
