@@ -6,9 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/cuna.toml
 
-.PHONY: all deps test channel corners signoff clean
+.PHONY: all deps test channel corners signoff clean layout
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 all: rtl
 

@@ -14,8 +14,19 @@ XOTA  vcm sum out vbota vbcas vdd vss cuna_ota
 XC1A  a    sum  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C1 unit
 XC1B  a    sum  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C1 unit
 XC2   sum  fb   sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ C2 unit
-XCD1  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ edge dummy
-XCD2  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ edge dummy
+* Ring of twelve edge dummies around the three units, plates on vss
+XCD1  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD2  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD3  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD4  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD5  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD6  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD7  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD8  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD9  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD10 vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD11 vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCD12 vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * ---- Input switch -------------------------------------------------------------
 * Low-threshold halves of equal gate area, so their channel charges cancel to

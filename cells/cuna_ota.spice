@@ -13,6 +13,9 @@ XMT1  tail vbota vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 p
 XMT2  tail vbota vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, copy of vbota diode
 XM1   foldl inp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ weak inversion for gm/Id near 20
 XM2   foldr inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XM1
+* End dummies of the common-centroid pair, off and shorted onto foldl
+XMD1  foldl vss  foldl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2  foldl vss  foldl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- Folded branches ----------------------------------------------------------
 XMP1  foldl vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ five times the vbp diode, about 9 uA at its low Vds
