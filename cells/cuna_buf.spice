@@ -9,7 +9,7 @@
 * ---- Follower -----------------------------------------------------------------
 * Narrow native device runs at Vgs near 0.1 V at the bottom of the range, so
 * col spans about 0.35 to 1.0 V at the typical corner
-XMF   vdd  in    src  vss sky130_fd_pr__nfet_03v3_nvt w=0.7 l=0.5 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ wider puts col above in, bins stop at L = 0.9
+XMF   vdd  in    src  vss sky130_fd_pr__nfet_03v3_nvt w=2.8 l=0.5 nf=2 ad=0.41 as=0.81 pd=3.8 ps=7.6 $ four times the gate area of the first cut for a quarter of its Vgs mismatch
 
 * ---- Select switch ------------------------------------------------------------
 * Low-threshold halves, because standard ones leave a dead band near 0.9 V at

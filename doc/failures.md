@@ -56,3 +56,77 @@ transient with a time step too small. The pw2nd_05v5_nvt diode runs through.
 
 Standard-threshold transmission gates stopped conducting near 0.9 V at
 ss_n40C_1v70. The input and select switches use low-threshold devices.
+
+## 9 Load noise on top after the CDS reference was held
+
+With vcm held per channel the noise was still 143 e- at tt, and the load
+XM3 alone gave 128 e-. Its transconductance was close to M1's, and M1's
+degeneration halves the stage's Gm, so the load counted about three times
+in power. A 6.7 kohm source degeneration on the load cut its share to
+about 25 e-.
+
+## 10 Input device in triode at ss
+
+The weak diode that made vcasp left M1 with 0.08 V at ss_n40C_1v70, so the
+gain in operation was 20 and the Miller gain rose. vcasp is now a copy of
+M2's current density under a fixed poly drop from vdd.
+
+## 11 Hold switch open at ss
+
+The degenerated load's bias sits near 1.1 V at ss, where the minimum NMOS
+hold switch no longer conducted, and the held bias never charged. The hold
+switch is a transmission gate.
+
+## 12 Replica loop oscillating at ss
+
+With the degenerated load in the replica, the replica's output node gained
+impedance and the loop oscillated rail to rail near 2 MHz at ss, which
+rippled every bias line. The dominant capacitor was raised as a first
+measure, and the loop was then compensated with a zero.
+
+## 13 Gain rising along the ramp
+
+With a long, large load on a floating 3 pF hold, the load's gate followed
+its source and drain through the gate capacitances near the load's knee,
+and the gain rose by 15% over the swing at ff. A shorter load, a higher
+reset output level and a reference string taken across vdd removed most of
+it, and the load's reset scheme (section 14) the rest.
+
+## 14 Reset output level spread over mismatch
+
+After the gain rose to 60, the reset output level carried the replica's
+mismatch times the gain, 112 mV sigma at tt, and one of eight samples read a
+36% frame ratio error. Scaling each device pair showed M1 against its
+replica copy on top. The load is now diode-connected onto its hold during
+reset, which brought the spread to 11 mV sigma.
+
+## 15 Clamp too weak for a 100x pixel
+
+At 100 times full scale the clamp let the CSC output rise 0.2 V above its
+level during Settle, so the reference was taken high and the frame read
+less than the 20x frame. The clamp follower is four times wider and its
+level 0.3 V above the reset output level.
+
+## 16 Ramp window opened early
+
+The ramp's INL window opened 0.1 us after the clamp, before the CDS output
+followed the ramp, and at ss the conversion gain ran the ramp into the top
+of the range during Settle. The window opens 0.5 us after the clamp and the
+ramp is scaled to each corner's conversion gain.
+
+## 17 Short integration time at full scale
+
+Frames at tint = 4 must keep the ratio of a full-scale and a half-scale
+frame within 2%. Three attempts are recorded.
+
+| Attempt | Circuit | Worst ratio error |
+|---------|---------|-------------------|
+| 1 | First channel, clamp 0.45 V above the reset level, bench at twice the full-scale charge | 23.3% (ff_85C_1v90) |
+| 2 | Full scale defined once (36,000 e-), degenerated load, clamp 0.4 V above the reset level | 13.3% (tt_27C_1v80) |
+| 3 | Load diode-connected onto its hold during reset, clamp 0.3 V above the reset level | 20.3% (ss_n40C_1v70), 2.6% at tt, 0.5% at ff |
+
+The cause is the range. The 3 settle cycles integrate 3/4 of full scale
+before the clamp opens at tint = 4, and the conversion gain at ss is 1.5
+times that at ff, where full scale is defined, so full-scale charge at ss
+runs past the top of the CSC range. A lower conversion-gain spread over the
+corners or fewer settle cycles would be needed. The row stays open.
