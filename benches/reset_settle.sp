@@ -23,6 +23,7 @@ Crst   vrst     0  20f
 Vrstin rst_src  0  pwl(0 0 100n 0 102n {vdd} {100n + trst} {vdd} {102n + trst} 0)
 Rrstin rst_src  rst  1k
 XIRST  rst 0 0 vdd vdd rst_n  sky130_fd_sc_hd__inv_1
+XIRSTB rst_n 0 0 vdd vdd rst_b  sky130_fd_sc_hd__inv_1
 
 * ---- Detector and CSC input ---------------------------------------------------
 * Full-scale photocurrent. The CSC input adds about 0.26 pF to the 0.5 pF
@@ -32,7 +33,7 @@ XDLEAK 0    det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 Iph    det  0  0.5n
 Ccsc   det  0  0.26p
 
-XDUT   det vrst rst_n vdd  cuna_reset
+XDUT   det vrst rst_n rst_b vdd  cuna_reset
 
 .ic v(det)={vstart}
 .tran 1n {100n + trst}

@@ -34,7 +34,7 @@ XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd vss  cuna_
 XHOLD   csc vbn_hold rst_b rst_n vdd vss                                cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hold
 XHOLDM  vcm vcm_hold rst_b rst_n vdd vss                                cuna_hold
-XRESET  det vrst rst_n vdd                                              cuna_reset
+XRESET  det vrst rst_n rst_b vdd                                        cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd vss                  cuna_csc
 XCDS    csc cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd vss  cuna_cds
 XBUF    cds col sel_b sel_n vbsf vdd vss                                cuna_buf

@@ -10,15 +10,41 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge \
     [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] {w 0.55 l 0.5 nf 1}]
 
+# Charge-injection dummy, source and drain both on the node
+load cuna_reset_xmd -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge \
+    [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] {w 0.42 l 0.35 nf 1}]
+
 units microns
 load cuna_reset -silent
 box values 0 0 0 0
 getcell cuna_reset_xmr child 0 0 parent 0 0
+getcell cuna_reset_xmd child 0 0 parent -2.4 0
 
-# ---- Well tap -----------------------------------------------------------------
+# One well under both devices
+box values -3.555 -1.37 1.23 1.37
+paint nwell
+
+# ---- Node ---------------------------------------------------------------------
+# One bar joins both dummy stripes to the switch's node stripe
+box values -2.835 -0.1 -0.28 0.1
+paint m1
+
+# The dummy's gate pads, widened to the minimum metal area
+box values -2.6 0.415 -2.2 0.645
+paint m1
+box values -2.6 -0.645 -2.2 -0.415
+paint m1
+
+# ---- Well taps ----------------------------------------------------------------
 box values -0.9 1.02 0.9 1.19
 paint mcon
 box values -0.93 0.99 0.93 1.22
+paint m1
+box values -3.2 0.955 -1.6 1.125
+paint mcon
+box values -3.23 0.925 -0.93 1.155
 paint m1
 
 # ---- Ports --------------------------------------------------------------------
@@ -26,6 +52,7 @@ set ports {
     node   {-0.51 -0.275 -0.28 0.275}
     vrst   { 0.28 -0.275  0.51 0.275}
     rst_n  {-0.23  0.48   0.23 0.71}
+    rst    {-2.6   0.415 -2.2  0.645}
     vdd    {-0.93  0.99   0.93 1.22}
 }
 set index 1
