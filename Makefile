@@ -22,15 +22,18 @@ test: deps rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Whole channel with its sequencer at the typical corner
-channel: deps rtl
+channel: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt_27C_1v80 --samples 0
 
 # Every bench at its three corners, schematic netlists
-corners: deps rtl
-	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset --samples 0
+corners: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup --samples 0
 
-signoff: deps rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: deps rtl layout
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build
