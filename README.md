@@ -53,15 +53,33 @@ defined once in benches/common/frame.spice with the clock and the phase
 lengths, and every bench takes its photocurrent from it.
 
 The table lists every row of the specification and the project's own rows.
-The figures come from `signoff run signoff/cuna.toml` at commit c532a44, with
-cuna_reset, cuna_csc and cuna_cds simulated from their extracted layouts
-(view "extracted") and the bias generator, holds and buffer from their
-schematics; rows that judge the whole channel mix both views ("channel").
+The figures come from `signoff run signoff/cuna.toml` at commit c28ba46, run
+by .ci/run in a fresh clone. cuna_reset, cuna_csc and cuna_cds are simulated
+from their extracted layouts (view "extracted") and the bias generator, holds
+and buffer from their schematics, so rows that judge the whole channel mix
+both views ("channel").
 Each figure is the worst over the corners or samples that the row names.
 
 | Row                          | Limit          | Worst figure              | Where                      | View      | Status  |
 |------------------------------|----------------|---------------------------|----------------------------|-----------|---------|
-ROWS
+| csc_gain                     | at least 20    | 43.2 V/V (52.0 at tt)     | ff_85C_1v90                | extracted | met     |
+| miller_gain                  | at most 3      | 2.88 V/V                  | ss_n40C_1v70, top of swing | extracted | met     |
+| noise                        | at most 100    | 84.3 e- (54.0 e- at tt)   | ff_85C_1v90                | extracted | met     |
+| swing                        | at least 0.6   | 0.61 V (0.78 V at tt)     | ss_n40C_1v70               | channel   | met     |
+| ota_pm                       | at least 60    | 79.1 deg                  | ss_n40C_1v70               | channel   | met     |
+| power                        | at most 230    | 172 uW                    | tt_27C_1v80                | channel   | met     |
+| model_agreement              | at most 3      | none, model not built     |                            |           | pending |
+| replica_pm                   | at least 60    | 80.4 deg                  | ss_n40C_1v70               | channel   | met     |
+| bias_startup                 | at most 16     | 10.2 us                   | ff_85C_1v90                | channel   | met     |
+| function_typical             | at most 2      | 0.81%                     | tt_27C_1v80, 8 samples     | channel   | met     |
+| function_corners             | at most 2      | 0.70%                     | tt_27C_1v80                | channel   | met     |
+| sequencer rows               | see the lock   | none, not built           |                            |           | pending |
+| noise_stretch (stretch)      | at most 50     | 84.3 e- (40.5 e- at ss)   | ff_85C_1v90                | extracted | missed  |
+| offset_sigma (stretch)       | at most 2      | 8.8 mV                    | tt_27C_1v80, 20 samples    | channel   | missed  |
+| csc_gain_swing               | at least 20    | 43.2 V/V                  | ff_85C_1v90                | extracted | met     |
+| bright_reads_full_scale      | at least 0.6   | 0.69 V                    | ss_n40C_1v70               | channel   | met     |
+| short_tint_ratio             | at most 2      | 22.1% (2.5% at tt)        | ss_n40C_1v70               | channel   | missed  |
+
 Rows not met stand in `signoff/pending` with their reason and best figure.
 The corner crossings are recorded in doc/crossings.md.
 
