@@ -17,7 +17,7 @@ layout: $(LAYOUT_GDS)
 layout-png: $(LAYOUT_PNG)
 
 # Magic runs in batch from the project root, where each script writes its GDS
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common/wiring.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 \

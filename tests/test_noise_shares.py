@@ -2,14 +2,10 @@
 # test_noise_shares.py  Tests of the device noise shares
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
-import os
-import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -19,9 +15,8 @@ from tools.noise_shares import (Share, check_sum, instance_name,
                                 instance_spectra, write_table)
 from tools.readers import InputError, read_wrdata
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-CASES = REPOSITORY / "tests" / "cases"
-FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+", re.MULTILINE)
+from post_helpers import CASES, FIGURE, figures, load_case_generator
+from post_helpers import run_post as run_module
 EULER_GAMMA = 0.5772156649015329
 F1, F2 = 1.0, 10e6
 
@@ -31,31 +26,14 @@ POST_FIGURES = ["enc_e", "enc_weighted_e", "enc_ktc_e", "cnode_ff",
 
 
 def load_generator():
-    source = CASES / "make_noise_shares_cases.py"
-    spec = importlib.util.spec_from_file_location("make_noise_shares_cases",
-                                                  source)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_case_generator("make_noise_shares_cases")
 
 
 CASE = load_generator()
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder),
-                       OMP_NUM_THREADS="1")
-    return subprocess.run([sys.executable, "-m", "tools.noise_post"],
-                          cwd=REPOSITORY, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        result[name.strip()] = float(value)
-    return result
+    return run_module("noise_post", folder)
 
 
 def read_shares(folder):

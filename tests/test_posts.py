@@ -2,23 +2,19 @@
 # test_posts.py  Tests of the readers and the post scripts
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from tools.cds_noise import BOLTZMANN, CHARGE, ZERO_C
 from tools.readers import InputError, read_values, read_wrdata
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-CASES = REPOSITORY / "tests" / "cases"
-FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+", re.MULTILINE)
+from post_helpers import (CASES, FIGURE, REPOSITORY, figures,
+                          load_case_generator, run_post)
 
 # Copied from the layout of an ngspice 45 wrdata file of a .noise run
 NGSPICE_NOISE = (
@@ -35,28 +31,7 @@ NGSPICE_AC = (
 
 
 def load_generator():
-    source = CASES / "make_noise_ramp_cases.py"
-    spec = importlib.util.spec_from_file_location("make_noise_ramp_cases",
-                                                  source)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return vars(module)
-
-
-def run_post(module, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder),
-                       OMP_NUM_THREADS="1")
-    return subprocess.run([sys.executable, "-m", f"tools.{module}"],
-                          cwd=REPOSITORY, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        result[name.strip()] = float(value)
-    return result
+    return vars(load_case_generator("make_noise_ramp_cases"))
 
 
 def assert_failed(completed):

@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# post_helpers.py  Shared helpers of the post-script tests
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES = REPOSITORY / "tests" / "cases"
+FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+", re.MULTILINE)
+
+
+def load_case_generator(name):
+    """Module namespace of tests/cases/NAME.py, which writes the test cases."""
+    source = CASES / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, source)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder),
+                       OMP_NUM_THREADS="1")
+    return subprocess.run([sys.executable, "-m", f"tools.{module}"],
+                          cwd=REPOSITORY, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        result[name.strip()] = float(value)
+    return result
