@@ -29,13 +29,12 @@ XMN3  vcasp_raw iref vss vss sky130_fd_pr__nfet_01v8 w=1  l=4  nf=1  ad=0.29  as
 * ------------------------------------------------------------------------------
 
 * String across the supply, the CDS reference at the top, 0.25 uA leaves at
-* the clamp tap. Its taps follow vdd, so the reset output level sits lower at
-* 1.7 V, where the cascode leaves less room above the swing, and higher at
-* 1.9 V and 85 C, where the degenerated load's knee is highest.
+* the clamp tap. Its taps follow vdd, so the clamp level sits lower at 1.7 V,
+* where the cascode leaves less room at the top of the CSC swing.
 XRT   vdd   vcm_raw vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
 XRC   vcm_raw vtop vss sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
-XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ 0.3 V above the reset output level
-XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=207 $ 0.75 V at 1.8 V, the CSC output after reset, clear of the degenerated load's knee
+XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ clamp level 0.3 V above the replica's target
+XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=207 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
 
 * Clamp gate: a copy of the clamp device conducting 0.25 uA at the clamp level
 XMCD  vclp  vclp  vtop  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32  l=0.5  nf=8  ad=4.6  as=5.8  pd=37  ps=46 $ same as the channel's clamp device

@@ -105,7 +105,7 @@ reset, which brought the spread to 11 mV sigma.
 At 100 times full scale the clamp let the CSC output rise 0.2 V above its
 level during Settle, so the reference was taken high and the frame read
 less than the 20x frame. The clamp follower is four times wider and its
-level 0.3 V above the reset output level.
+level 0.3 V above the replica's target.
 
 ## 16 Ramp window opened early
 
@@ -123,7 +123,7 @@ frame within 2%. Three attempts are recorded.
 |---------|---------|-------------------|
 | 1 | First channel, clamp 0.45 V above the reset level, bench at twice the full-scale charge | 23.3% (ff_85C_1v90) |
 | 2 | Full scale defined once (36,000 e-), degenerated load, clamp 0.4 V above the reset level | 13.3% (tt_27C_1v80) |
-| 3 | Load diode-connected onto its hold during reset, clamp 0.3 V above the reset level, reset injection dummy | 22.1% (ss_n40C_1v70), 2.5% at tt, 0.7% at ff |
+| 3 | Load diode-connected onto its hold during reset, clamp 0.3 V above the replica target, reset injection dummy | 22.1% (ss_n40C_1v70), 2.5% at tt, 0.7% at ff |
 
 The cause is the range. The 3 settle cycles integrate 3/4 of full scale
 before the clamp opens at tint = 4, and the conversion gain at ss is 1.5
