@@ -53,7 +53,7 @@ defined once in benches/common/frame.spice with the clock and the phase
 lengths, and every bench takes its photocurrent from it.
 
 The table lists every row of the specification and the project's own rows.
-The figures come from `signoff run signoff/cuna.toml` at commit c28ba46, run
+The figures come from `signoff run signoff/cuna.toml` at commit 76cae1b, run
 by .ci/run in a fresh clone. cuna_reset, cuna_csc and cuna_cds are simulated
 from their extracted layouts (view "extracted") and the bias generator, holds
 and buffer from their schematics, so rows that judge the whole channel mix
