@@ -130,3 +130,25 @@ before the clamp opens at tint = 4, and the conversion gain at ss is 1.5
 times that at ff, where full scale is defined, so full-scale charge at ss
 runs past the top of the CSC range. A lower conversion-gain spread over the
 corners or fewer settle cycles would be needed. The row stays open.
+
+## 18 Replica loop margin and start-up
+
+With the degenerated load in the replica, the loop crossed near 2.5 MHz,
+above the replica's poly-loaded output pole near 1 MHz, and had 8 to 25
+degrees of margin. A 29 pF capacitor with a zero resistor brought it to at
+least 80 degrees. The amplifier's tail then needed 35 to 50 us to slew that
+capacitor from a supply ramp, so a start-up aid charges g from x while fast
+is high, and stops short of the working point. A first loop break at the
+replica's gate left the path through the integration node and the CSC closed
+in the reset phase, so the break was moved to the follower's output port
+vrst_out.
+
+## 19 Layout and extraction
+
+Three faults were met while drawing. The input pair's end dummies of the
+CDS stage, with their gates on vss and both sides on foldl, were not dropped
+by LVS, so they are now in the OTA's schematic. Wires within 1.34 um of a
+MIM edge broke capm.11 and capm.2b, so the capacitor rows are 6 um apart.
+The snake resistors of the CSC extracted longer than drawn by a bend
+allowance that changes with leg length, so their legs are set from
+extraction runs (XRD 59.02 um, XRG 700.1 um against 59 and 700).
