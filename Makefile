@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/cuna.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps test channel corners signoff clean layout
 
@@ -29,11 +30,12 @@ channel: deps rtl layout
 corners: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup --samples 0
 
+# Every configuration runs, and the target fails after the last if any failed
 signoff: deps rtl layout
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@status=0; for config in $(CONFIGS); do \
+		echo "---- signoff run $$config ----"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
