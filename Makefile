@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/tb.mk
 
 all: rtl
 

@@ -44,26 +44,26 @@ CCOL    col   0  2p
 * hold samples it, and stays at that level through the walk.
 LDET    det   dstep  1e12
 VSTEP   dstep xch.vrst  0
-LSUM    xch.cds  xch.xcds.sum  1e12
-LHOLD   hold  xch.vbn_hold  1e12
-EHOLD   hold  hfix  xch.csc 0  1
+LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
+LHOLD   hold  xch.xlane.vbn_hold  1e12
+EHOLD   hold  hfix  xch.xlane.csc 0  1
 VHFIX   hfix  0  0
-LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
-LHOLDM  xch.vcm  xch.vcm_hold  1e12
+LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
+LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
 .control
 set num_threads=1
-save det xch.csc xch.xcsc.d1 xch.vbn_hold swing
+save det xch.xlane.csc xch.xlane.xcsc.d1 xch.xlane.vbn_hold swing
 
 * ---- Reset operating point ----------------------------------------------------
 op
-set csc0 = "$&v(xch.csc)"
+set csc0 = "$&v(xch.xlane.csc)"
 set span = "$&v(swing)"
-let held = v(xch.vbn_hold)
+let held = v(xch.xlane.vbn_hold)
 set held = "$&held"
 ac lin 1 1k 1k
-let g = mag(v(xch.csc)/v(det))
-let m = mag(v(xch.xcsc.d1)/v(det))
+let g = mag(v(xch.xlane.csc)/v(det))
+let m = mag(v(xch.xlane.xcsc.d1)/v(det))
 set gain0 = "$&g"
 set miller0 = "$&m"
 alter @ehold[gain] = 0
@@ -84,11 +84,11 @@ dowhile $covered < $span
   set node_shift = "$&shift"
   alter @vstep[dc] = $node_shift
   op
-  let moved = v(xch.csc) - $csc0
+  let moved = v(xch.xlane.csc) - $csc0
   set covered = "$&moved"
   ac lin 1 1k 1k
-  let g = mag(v(xch.csc)/v(det))
-  let m = mag(v(xch.xcsc.d1)/v(det))
+  let g = mag(v(xch.xlane.csc)/v(det))
+  let m = mag(v(xch.xlane.xcsc.d1)/v(det))
   set last_gain = "$&g"
   if g < $gain_swing
     set gain_swing = "$&g"

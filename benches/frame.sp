@@ -41,7 +41,7 @@ CCOL    col   0  2p
 .tran 20n {t0 + 6*tframe + 2u}
 
 .control
-save col det vdd#branch seq_sel seq_shr seq_shs xch.csc xch.cds xch.vrst
+save col det vdd#branch seq_sel seq_shr seq_shs xch.xlane.csc xch.xlane.cds xch.vrst
 run
 
 * Column level 100 ns before the end of each Read

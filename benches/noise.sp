@@ -42,25 +42,25 @@ CCOL    col   0  2p
 * 6e12 ohm, four decades above that of the 0.8 pF node, and an ideal inductor
 * adds no noise.
 LDET    det   xch.vrst  1e12
-LSUM    xch.cds  xch.xcds.sum  1e12
-LHOLD   xch.csc  xch.vbn_hold  1e12
-LHOLDC  xch.vcasp  xch.vcasp_hold  1e12
-LHOLDM  xch.vcm  xch.vcm_hold  1e12
+LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
+LHOLD   xch.xlane.csc  xch.xlane.vbn_hold  1e12
+LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
+LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * One point a summary, so the noise plot holds every device's own spectrum
-noise v(xch.cds) iph dec 50 1 10meg 1
+noise v(xch.xlane.cds) iph dec 50 1 10meg 1
 setplot noise1
 wrdata noise_psd.txt onoise_spectrum
 wrdata noise_devices.txt all
 
 tran 20n 22u
 let v_node = v(det)
-let v_csc = v(xch.csc)
-let v_out = v(xch.cds)
+let v_csc = v(xch.xlane.csc)
+let v_out = v(xch.xlane.cds)
 wrdata noise_ramp.txt v_node v_csc v_out
 
 let photocurrent = v(iramp)[0]

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from tools.frame_timing import FRAME, frame_timing
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "seq_cosim.sp"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -20,26 +22,6 @@ RUN_LIMIT_S = 600
 TOLERANCE_S = 20e-9
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 INCLUDE = re.compile(r"^(\.inc(?:lude)?\s+)\$ROOT/(\S+)\s*$", re.IGNORECASE)
-
-FRAME = ROOT / "benches" / "common" / "frame.spice"
-PARAM = re.compile(r"^\.param\s+([a-z_]+)\s*=\s*([0-9.]+)(u?)\s*$")
-
-
-def frame_timing(path=FRAME):
-    """Clock period in seconds and phase lengths in cycles from the bench file."""
-    values = {}
-    for line in path.read_text().splitlines():
-        match = PARAM.match(line.strip())
-        if match:
-            name, number, micro = match.groups()
-            values[name] = float(number) * (1e-6 if micro else 1.0)
-    needed = ("tclk", "startup_cycles", "reset_cycles", "settle_cycles",
-              "hold_cycles", "read_cycles", "tfirst_edge")
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    return values
-
 
 def expected_lengths(tint, timing):
     clock = timing["tclk"]
