@@ -29,6 +29,12 @@ IPH     det   0  pwl(0 0  {tstep + 2*tframe} 0  {tstep + 2*tframe + 10n} {iph}
 +                   {tstep + 4*tframe} {2*iph}  {tstep + 4*tframe + 10n} {20*ifs}
 +                   {tstep + 5*tframe} {20*ifs}  {tstep + 5*tframe + 10n} {100*ifs})
 CDET    det   0  0.5p
+
+* Frame settings, as levels for the control block
+VTINT   tint_v  0  {tint}
+RTINT   tint_v  0  1meg
+VIPHV   iph_v   0  {iph}
+RIPHV   iph_v   0  1meg
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 
 * ------------------------------------------------------------------------------
@@ -41,7 +47,7 @@ CCOL    col   0  2p
 .tran 20n {t0 + 6*tframe + 2u}
 
 .control
-save col det vdd#branch seq_sel seq_shr seq_shs xch.xlane.csc xch.xlane.cds xch.vrst
+save col det vdd#branch seq_sel seq_shr seq_shs xch.xlane.csc xch.xlane.cds xch.vrst tint_v iph_v
 run
 
 * Column level 100 ns before the end of each Read
@@ -68,5 +74,14 @@ let ratio_error_pct = abs(ratio - 2) / 2 * 100
 let bright_swing_v = min(vdark - vb20, vdark - vb100)
 let frame_us = (tread3 - tread2) * 1e6
 print step_one step_two ratio_error_pct bright_swing_v frame_us
+
+* Settings and levels for the channel model's comparison
+let tint_cycles = v(tint_v)[0]
+let photocurrent = v(iph_v)[0]
+echo "tint_cycles = $&tint_cycles" > frame_levels.txt
+echo "photocurrent_a = $&photocurrent" >> frame_levels.txt
+echo "v_dark = $&vdark" >> frame_levels.txt
+echo "v_one = $&vone" >> frame_levels.txt
+echo "v_two = $&vtwo" >> frame_levels.txt
 .endc
 .end

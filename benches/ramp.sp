@@ -31,6 +31,8 @@ VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
 VTCL    tcl   0  {tclamp}
 RTCL    tcl   0  1meg
+VTRS    trs   0  {trst}
+RTRS    trs   0  1meg
 
 * Reset and Settle as the sequencer times them, then integrate with the
 * column selected
@@ -61,7 +63,13 @@ let tb = v(tcl)[0] + 8e-6
 meas tran cola find v(col) at=$&ta
 meas tran colb find v(col) at=$&tb
 let slope = (cola - colb)/(tb - ta)
-let scaled = v(iramp)[0]*0.8/(slope*20e-6)
+
+* A column that does not fall leaves the ramp unscaled, so the run ends with
+* a record that the post script rejects rather than a division error
+let scaled = v(iramp)[0]
+if slope > 0
+  let scaled = v(iramp)[0]*0.8/(slope*20e-6)
+end
 set scaled = "$&scaled"
 alter @viramp[dc] = $scaled
 
@@ -70,6 +78,11 @@ run
 let v_col = v(col)
 let v_node = v(det)
 wrdata ramp.txt v_col v_node
+
+* Block outputs for the channel model's transfer fits
+let v_csc = v(xch.xlane.csc)
+let v_cds = v(xch.xlane.cds)
+wrdata ramp_blocks.txt v_node v_csc v_cds v_col
 * The window opens once the CDS output follows the ramp after the clamp
 let t0 = v(tcl)[0] + 0.5e-6
 let t1 = v(tcl)[0] + 23e-6
@@ -77,5 +90,9 @@ let photocurrent = v(iramp)[0]
 echo "ramp_t0_s = $&t0" > ramp_params.txt
 echo "ramp_t1_s = $&t1" >> ramp_params.txt
 echo "photocurrent_a = $&photocurrent" >> ramp_params.txt
+let t_release = v(trs)[0]
+let t_clamp = v(tcl)[0]
+echo "reset_release_s = $&t_release" >> ramp_params.txt
+echo "clamp_release_s = $&t_clamp" >> ramp_params.txt
 .endc
 .end

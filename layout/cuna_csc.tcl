@@ -172,6 +172,9 @@ load cuna_csc -silent
 
 set spacing 1.3
 
+# Stripe pitch that fits a tap and its via between two M1 stripes
+set tap_pitch_min 1.0
+
 # ---- Load row -----------------------------------------------------------------
 set load_top [expr {max(2 * $xrd_half_y, 2 * $xrg_half_y)}]
 set x [mos xm3 nfet_01v8_lvt $load_w $load_l $load_nf bottom 0.0 $load_top top]
@@ -327,9 +330,15 @@ horizontal m2 $out_y [stripe xm3 1] $xrg_left
 
 # ---- vss ----------------------------------------------------------------------
 # Taps on the top sides of the three rings, between the crossing stripes
+# A tap goes between two stripes only where they leave it room, which a
+# short load does not.
 set taps {}
 for {set j 0} {$j < $load_nf} {incr j} {
-    lappend taps [expr {([stripe xm3 $j] + [stripe xm3 [expr {$j + 1}]]) / 2.0}]
+    set left  [stripe xm3 $j]
+    set right [stripe xm3 [expr {$j + 1}]]
+    if {$right - $left >= $tap_pitch_min} {
+        lappend taps [expr {($left + $right) / 2.0}]
+    }
 }
 lappend taps $xrd_x $xrg_x
 foreach x $taps {

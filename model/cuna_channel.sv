@@ -56,26 +56,24 @@ module cuna_channel #(
         end
         count = $fscanf(fd, "%s %f\n", name, value);
         while (count == 2) begin
-            case (name)
-                "cnode_f":   cnode_f   = value;
-                "ileak_a":   ileak_a   = value;
-                "csc_gain":  csc_gain  = value;
-                "csc_p2":    csc_p2    = value;
-                "csc_p3":    csc_p3    = value;
-                "csc_range": csc_range = value;
-                "cds_gain":  cds_gain  = value;
-                "cds_dark":  cds_dark  = value;
-                "buf_dark":  buf_dark  = value;
-                "buf_p1":    buf_p1    = value;
-                "buf_p2":    buf_p2    = value;
-                "buf_p3":    buf_p3    = value;
-                "buf_low":   buf_low   = value;
-                "noise_e":   noise_e   = value;
-                default: begin
-                    $display("cuna_channel: unknown parameter %s in %s", name, path);
-                    $fatal(1);
-                end
-            endcase
+            if (name == "cnode_f")   cnode_f   = value;
+            else if (name == "ileak_a")   ileak_a   = value;
+            else if (name == "csc_gain")  csc_gain  = value;
+            else if (name == "csc_p2")    csc_p2    = value;
+            else if (name == "csc_p3")    csc_p3    = value;
+            else if (name == "csc_range") csc_range = value;
+            else if (name == "cds_gain")  cds_gain  = value;
+            else if (name == "cds_dark")  cds_dark  = value;
+            else if (name == "buf_dark")  buf_dark  = value;
+            else if (name == "buf_p1")    buf_p1    = value;
+            else if (name == "buf_p2")    buf_p2    = value;
+            else if (name == "buf_p3")    buf_p3    = value;
+            else if (name == "buf_low")   buf_low   = value;
+            else if (name == "noise_e")   noise_e   = value;
+            else begin
+                $display("cuna_channel: unknown parameter %s in %s", name, path);
+                $fatal(1);
+            end
             count = $fscanf(fd, "%s %f\n", name, value);
         end
         if (!$feof(fd)) begin

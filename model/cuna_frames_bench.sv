@@ -15,6 +15,7 @@ module cuna_frames_bench;
     // +tint=N         integration time in cycles
     // +tclk_ns, +first_edge_ns  clock period and first rising edge
     // +seed=N         read noise seed
+    // +noiseless      read noise off, to compare with transistor runs
     string params_file;
     string currents_file;
     int    tint_cycles;
@@ -83,6 +84,7 @@ module cuna_frames_bench;
         #0;
         if (params_file != "") channel.load_file(params_file);
         channel.seed_noise(seed);
+        if ($test$plusargs("noiseless")) channel.noise_e = 0.0;
     end
 
     initial begin : clock
