@@ -13,6 +13,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/tb.mk
+include mk/model.mk
 
 all: rtl
 

@@ -220,3 +220,50 @@ def test_run_ngspice_fails_on_an_error(tmp_path):
     bad = "bad deck\nR1 a 0 1k\nX1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(DeckError):
         run_ngspice(bad, tmp_path / "bad")
+
+
+# ------------------------------------------------------------------------------
+# Long records
+# ------------------------------------------------------------------------------
+
+from tools.model_runs import linearity, read_noise  # noqa: E402
+
+
+def test_linearity_of_a_straight_line_is_zero():
+    charges = np.linspace(0.0, 36000.0, 65)
+    levels = 1.2 - 2e-5 * charges
+    inl, full_scale = linearity(charges, levels)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+    assert full_scale == pytest.approx(0.72)
+
+
+def test_linearity_known_bow():
+    charges = np.linspace(0.0, 1.0, 101)
+    steps = charges + 0.04 * charges * (1 - charges)
+    inl, _ = linearity(charges, 1.0 - steps)
+    # a bow a c (1 - c) lies at most a/6 from its least-squares line, at the ends
+    assert inl == pytest.approx(0.04 / 6 / steps[-1] * 100, rel=0.02)
+
+
+def test_linearity_rejects_a_rising_column_and_bad_input():
+    charges = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="fall"):
+        linearity(charges, 1.0 + charges)
+    with pytest.raises(ValueError):
+        linearity(charges[::-1], 1.0 - charges)
+    with pytest.raises(ValueError):
+        linearity(charges, (1.0 - charges)[:-1])
+
+
+def test_read_noise_known_answer():
+    generator = np.random.default_rng(3)
+    levels = 1.0 + generator.normal(0.0, 1e-3, 20000)
+    assert read_noise(levels, 2e-5) == pytest.approx(50.0, rel=0.02)
+    assert read_noise(levels, 4e-5) == pytest.approx(25.0, rel=0.02)
+
+
+def test_read_noise_rejects_short_records_and_bad_gain():
+    with pytest.raises(ValueError):
+        read_noise([1.0, 1.0, 1.0], 1e-5)
+    with pytest.raises(ValueError):
+        read_noise(np.ones(20), -1e-5)
