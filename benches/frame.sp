@@ -50,6 +50,11 @@ CCOL    col   0  2p
 save col det vdd#branch seq_sel seq_shr seq_shs xch.xlane.csc xch.xlane.cds xch.vrst tint_v iph_v
 run
 
+* Waveforms for the datasheet's frame plot
+set wr_singlescale
+set wr_vecnames
+wrdata frame_wave.txt v(col) v(det) v(xch.xlane.csc) v(xch.xlane.cds) v(seq_shr) v(seq_shs) v(seq_sel)
+
 * Column level 100 ns before the end of each Read
 foreach frame 1 2 3 4 5 6
   meas tran tread$frame when v(seq_sel)=0.85 fall=$frame

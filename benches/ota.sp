@@ -155,6 +155,9 @@ foreach k 0 1 2 3
   meas ac ugf when tmag=1 fall=1
   meas ac phu find tph at=ugf
   meas ac shu find sh at=ugf
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop$k tmag tph
   let pm = 180 + phu
   if $vnow < 0.3 | $vnow > 1.4
     let pm = -1

@@ -129,6 +129,9 @@ foreach k 0 1 2
   meas ac phu  find tph at=ugf
   meas ac phl  find tph at=ugfl
   meas ac gdc  find tdb at=0.1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop$k tmag tph
   let pm = 180 + phu
   let ugfw = ugf
   if phl < phu

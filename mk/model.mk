@@ -18,7 +18,7 @@ model-params: deps rtl layout
 	grep -h "^model " $(MODEL_RUNS)/*.log; exit $$status
 
 # Each record is written to build/model and fails the target when missed
-model-linearity model-noise:
+model-linearity model-noise model-column:
 	@$(PYTHON) -m tools.model_runs $(@:model-%=%) $(MODEL_RUNS) $(MODEL_CORNERS) \
 		> $(MODEL_RUNS)/$(@:model-%=%).txt; status=$$?; \
 		cat $(MODEL_RUNS)/$(@:model-%=%).txt; exit $$status

@@ -267,3 +267,35 @@ def test_read_noise_rejects_short_records_and_bad_gain():
         read_noise([1.0, 1.0, 1.0], 1e-5)
     with pytest.raises(ValueError):
         read_noise(np.ones(20), -1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Column pattern on the model
+# ------------------------------------------------------------------------------
+
+from tools.model_runs import column_pattern, column_reads  # noqa: E402
+from tools.readers import InputError  # noqa: E402
+
+
+def test_column_pattern_follows_the_transistor_bench():
+    pattern, ramp, step = column_pattern()
+    assert len(pattern) == 32 and pattern.count(0.0) == 1
+    assert step == pytest.approx(1 / 32)
+    assert ramp[0] == pytest.approx(step) and ramp[31] == pytest.approx(1.0)
+
+
+def test_column_pattern_refuses_a_short_bench(tmp_path):
+    deck = tmp_path / "column.sp"
+    deck.write_text(".param ramp_step = {1/32}\n")
+    with pytest.raises(InputError):
+        column_pattern(deck)
+
+
+def test_column_reads_in_order(tmp_path):
+    current = 10000 * CHARGE / 20e-6
+    frames = [[0.0] * 32, [current * (k + 1) / 32 for k in range(32)]]
+    _, lit = column_reads(CASES / "model_params_linear.txt", frames, 20, tmp_path)
+    steps = lit[0] - lit
+    assert np.all(np.diff(lit) < 0)
+    assert lit[0] - lit[31] == pytest.approx(linear_step(current, 20) * 31 / 32, rel=1e-3)
+    assert steps[0] == 0.0

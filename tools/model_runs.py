@@ -3,16 +3,19 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from tools.frame_timing import FRAME, frame_timing, read_params
+from tools.column_post import (CHANNELS, crosstalk_pct, full_scale,
+                                order_errors)
 from tools.model_bench import model_frames
 from tools.readers import InputError
-from tools.spice_deck import DeckError
+from tools.spice_deck import ROOT, DeckError
 
 CHARGE = 1.602176634e-19
 TINT   = 20          # cycles, the noise row's 20 us CDS interval
@@ -52,6 +55,96 @@ def read_noise(levels, gain_v_per_e):
     if not gain_v_per_e > 0.0:
         raise ValueError("conversion gain must be positive")
     return float(np.std(levels, ddof=1) / gain_v_per_e)
+
+
+# ---------------------------------------------------------------------------
+# Column pattern
+# ---------------------------------------------------------------------------
+
+COLUMN_BENCH = ROOT / "benches" / "column.sp"
+COLUMN_SOURCES = ("rtl/cuna_seq.sv", "model/cuna_channel.sv",
+                  "model/cuna_column_bench.sv")
+DETECTOR = re.compile(r"^IPH(\d+)\s+det\d+\s+0\s+pwl\(0 0 \{tpattern\} 0 "
+                      r"\{tpattern \+ 10n\} (\S+) \{tramp\} \S+ \{tramp \+ 10n\} "
+                      r"\{?(\d+)\*ramp_step\*ifs\}?\)\s*$")
+STEP = re.compile(r"^\.param\s+ramp_step\s*=\s*\{1/(\d+)\}\s*$")
+SLOT_LINE = re.compile(r"^frame (\d+) slot (\d+) addr (\d+) out ([-+0-9.eE]+)$")
+
+
+def column_pattern(path=COLUMN_BENCH):
+    """Pattern and ramp shares of full scale for each channel, and the ramp
+    step, as the transistor column bench lights its detectors."""
+    pattern, ramp, step = {}, {}, None
+    for line in Path(path).read_text().splitlines():
+        match = DETECTOR.match(line.strip())
+        if match:
+            channel = int(match.group(1))
+            level = match.group(2)
+            if level not in ("{ifs}", "0"):
+                raise InputError(f"{path}: channel {channel} has pattern level {level}")
+            pattern[channel] = 1.0 if level == "{ifs}" else 0.0
+            ramp[channel] = int(match.group(3))
+        match = STEP.match(line.strip())
+        if match:
+            step = 1.0 / int(match.group(1))
+    if sorted(pattern) != list(range(CHANNELS)) or step is None:
+        raise InputError(f"{path}: no full pattern of {CHANNELS} detectors and a ramp step")
+    return ([pattern[k] for k in range(CHANNELS)],
+            [ramp[k] * step for k in range(CHANNELS)], step)
+
+
+def column_reads(parameter_file, frames, tint, folder):
+    """Column output in each Read slot of each frame, as lists by frame."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    timing = frame_timing()
+    pattern_file = folder / "pattern.txt"
+    pattern_file.write_text("".join(f"{current:.9e}\n"
+                                    for frame in frames for current in frame))
+    program = folder / "column.vvp"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                        *[str(ROOT / source) for source in COLUMN_SOURCES]],
+                       check=True, capture_output=True, text=True)
+        result = subprocess.run(
+            ["vvp", "-n", str(program), f"+params={parameter_file}",
+             f"+pattern={pattern_file}", f"+tint={int(tint)}", "+noiseless",
+             f"+tclk_ns={timing['tclk'] * 1e9:.6f}",
+             f"+first_edge_ns={timing['tfirst_edge'] * 1e9:.6f}"],
+            check=True, capture_output=True, text=True, timeout=3600)
+    except FileNotFoundError as error:
+        raise DeckError(f"Icarus is not installed ({error})") from None
+    except subprocess.CalledProcessError as error:
+        raise DeckError(f"column model failed: {error.stderr or error.stdout}") from None
+    if "ERROR" in result.stdout or "ERROR" in result.stderr:
+        raise DeckError("column model reported an error")
+
+    reads = [[None] * CHANNELS for _ in frames]
+    for line in result.stdout.splitlines():
+        match = SLOT_LINE.match(line.strip())
+        if match:
+            frame, slot, address = (int(match.group(index)) for index in (1, 2, 3))
+            if address != slot:
+                raise DeckError(f"frame {frame}: slot {slot} read address {address}")
+            reads[frame][slot] = float(match.group(4))
+    if any(value is None for frame in reads for value in frame):
+        raise DeckError("column model left a slot unread")
+    return [np.array(frame) for frame in reads]
+
+
+def run_column(parameter_file, folder):
+    pattern, ramp, step = column_pattern()
+    tint = read_params(ROOT / "benches" / "common" / "sequencer_core.spice",
+                       ("tint",))["tint"]
+    current = full_scale_current(tint)
+    frames = [[0.0] * CHANNELS, [0.0] * CHANNELS,
+              [share * current for share in pattern],
+              [share * current for share in ramp]]
+    _, dark, lit, ramp_reads = column_reads(parameter_file, frames, tint, folder)
+    dark_channel = pattern.index(0.0)
+    scale = full_scale(dark, lit, dark_channel)
+    return (order_errors(dark, ramp_reads, scale, step),
+            crosstalk_pct(dark, lit, dark_channel, scale), scale)
 
 
 # ---------------------------------------------------------------------------
@@ -104,7 +197,7 @@ def corner_parameters(folder, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records on the channel model")
-    parser.add_argument("record", choices=("linearity", "noise"))
+    parser.add_argument("record", choices=("linearity", "noise", "column"))
     parser.add_argument("folder", help="model bench runs, one folder a corner")
     parser.add_argument("corners", nargs="+")
     arguments = parser.parse_args(argv)
@@ -121,6 +214,13 @@ def main(argv=None):
                 print(f"{corner}: {STEPS} steps to full scale, INL {inl:.3f}% "
                       f"of a {full_scale:.4f} V full-scale step, {verdict} "
                       f"(at most {INL_LIMIT_PCT}%)")
+            elif arguments.record == "column":
+                errors, crosstalk, scale = run_column(parameters, work)
+                verdict = "met" if errors == 0 and crosstalk <= 1.0 else "missed"
+                failed |= verdict == "missed"
+                print(f"{corner}: 32 channels, {errors} read out of order, dark "
+                      f"channel {crosstalk:.3f}% of a {scale:.4f} V full scale "
+                      f"off its dark level, {verdict} (0 and at most 1%)")
             else:
                 expected = parameter_value(parameters, "noise_e")
                 measured, error = run_noise(parameters, work, expected)

@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py  Datasheet tables from a sign-off run
+# ------------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tools.datasheet import (electrical_table, load_run, replace_block,
+                             results_table)
+from tools.readers import InputError
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+@pytest.fixture
+def run(tmp_path):
+    shutil.copy(CASE / "values.csv", tmp_path)
+    shutil.copy(CASE / "table.md", tmp_path)
+    return tmp_path
+
+
+def rows_by_name(folder):
+    return {row.name: row for row in load_run(CASE / "config.toml", folder)}
+
+
+def test_worst_follows_the_limit_direction(run):
+    rows = rows_by_name(run)
+    assert rows["gain"].worst() == (30.0, "ff_85C_1v90")
+    assert rows["noise"].worst() == (84.0, "ss_n40C_1v70")
+
+
+def test_worst_is_found_in_either_order(run):
+    lines = (run / "values.csv").read_text().splitlines()
+    header, body = lines[0], lines[1:]
+    (run / "values.csv").write_text("\n".join([header, *reversed(body)]) + "\n")
+    rows = rows_by_name(run)
+    assert rows["gain"].worst() == (30.0, "ff_85C_1v90")
+    assert rows["noise"].worst() == (84.0, "ss_n40C_1v70")
+    assert rows["spread"].worst() == (1.5, "tt_27C_1v80")
+
+
+def test_samples_are_counted_and_views_named(run):
+    table = electrical_table(list(rows_by_name(run).values()))
+    assert "| spread | ≤ 2 | 1.5 (3 samples) | · | · | % | schematic | met |" in table
+    assert "| gain | ≥ 20 | 40 | 50 | 30 | V/V | extracted | met |" in table
+    assert "| agreement | ≤ 3 | 0.7 | · | · | % | model | met |" in table
+
+
+def test_results_table_gives_the_worst_corner(run):
+    table = results_table(list(rows_by_name(run).values()))
+    assert "| noise | ≤ 100 | 84 | ss | e- | extracted | met |" in table
+
+
+def test_missing_run_files_fail(run):
+    (run / "values.csv").unlink()
+    with pytest.raises(InputError, match="cannot read"):
+        load_run(CASE / "config.toml", run)
+
+
+def test_garbled_values_fail(run):
+    text = (run / "values.csv").read_text().replace("84.0", "eighty")
+    (run / "values.csv").write_text(text)
+    with pytest.raises(InputError, match="not a number"):
+        load_run(CASE / "config.toml", run)
+
+
+def test_unknown_row_and_place_fail(run):
+    (run / "values.csv").write_text(
+        "row,where,value,unit,netlist\nother,tt_27C_1v80,1,V,layout\n")
+    with pytest.raises(InputError, match="unknown row"):
+        load_run(CASE / "config.toml", run)
+    (run / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain,nokit_corner,1,V,layout\n")
+    with pytest.raises(InputError, match="place"):
+        load_run(CASE / "config.toml", run)
+
+
+def test_table_of_another_run_fails(run):
+    text = (run / "table.md").read_text().replace("Noise, worst corner", "Other")
+    (run / "table.md").write_text(text)
+    with pytest.raises(InputError, match="not in the configuration"):
+        load_run(CASE / "config.toml", run)
+
+
+def test_block_replacement_needs_its_markers():
+    text = "a\n<!-- generated: x -->\nold\n<!-- end of generated: x -->\nb\n"
+    assert replace_block(text, "x", "new", "doc") == \
+        "a\n<!-- generated: x -->\nnew\n<!-- end of generated: x -->\nb\n"
+    with pytest.raises(InputError):
+        replace_block("no markers", "x", "new", "doc")

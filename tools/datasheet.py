@@ -1,0 +1,267 @@
+# ---------------------------------------------------------------------------
+# datasheet.py  Datasheet and README tables from a sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tools.readers import InputError
+
+ROOT    = Path(__file__).resolve().parents[1]
+CORNERS = ("tt_27C_1v80", "ss_n40C_1v70", "ff_85C_1v90")
+SHORT   = {"tt_27C_1v80": "tt", "ss_n40C_1v70": "ss", "ff_85C_1v90": "ff"}
+VIEWS   = {"layout": "extracted", "schematic": "schematic"}
+TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least",
+                "Greatest", "Status")
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+)|, (?P<statistic>.+))?$")
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    figure: str
+    unit: str = ""
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+    values: dict = field(default_factory=dict)    # corner -> list of values
+    notes: dict = field(default_factory=dict)     # corner -> sample note
+    views: set = field(default_factory=set)
+    status: str = "not measured"
+
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f"≥ {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"≤ {self.maximum:g}")
+        return " and ".join(parts)
+
+    def worst_of(self, values):
+        # The worst value is the one nearest to failing its limit
+        if self.maximum is not None and self.minimum is None:
+            return max(values)
+        if self.minimum is not None and self.maximum is None:
+            return min(values)
+        centre = (self.minimum + self.maximum) / 2
+        return max(values, key=lambda value: abs(value - centre))
+
+    def worst(self):
+        pairs = [(self.worst_of(values), corner)
+                 for corner, values in self.values.items()]
+        if not pairs:
+            return None, None
+        value = self.worst_of([value for value, _ in pairs])
+        corner = next(corner for candidate, corner in pairs if candidate == value)
+        return value, corner
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def load_rows(config):
+    """Rows of a configuration and its included limits, in order."""
+    config = Path(config)
+    rows = []
+    for path in _config_chain(config):
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for spec in data.get("spec", []):
+            rows.append(Row(name=spec["name"], about=spec.get("about", spec["name"]),
+                            figure=spec["figure"], unit=spec.get("unit", ""),
+                            minimum=spec.get("min"), maximum=spec.get("max"),
+                            stretch=spec.get("stretch", False)))
+    if not rows:
+        raise InputError(f"{config}: no [[spec]] row")
+    return rows
+
+
+def _config_chain(config):
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{config}: cannot read ({error})") from None
+    included = data.get("include")
+    chain = [ROOT / included] if included else []
+    return chain + [config]
+
+
+def read_values(path, rows):
+    by_name = {row.name: row for row in rows}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error})") from None
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise InputError(f"{path}: unexpected header {header}")
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != 5:
+            raise InputError(f"{path}:{number}: {len(fields)} fields, 5 expected")
+        name, where, value, _, netlist = fields
+        if name not in by_name:
+            raise InputError(f"{path}:{number}: unknown row {name}")
+        match = WHERE.match(where)
+        if not match or match.group("corner") not in CORNERS:
+            raise InputError(f"{path}:{number}: unreadable place {where!r}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: {value!r}") from None
+        row = by_name[name]
+        corner = match.group("corner")
+        row.values.setdefault(corner, []).append(number_value)
+        if match.group("sample"):
+            row.notes[corner] = f"{len(row.values[corner])} samples"
+        elif match.group("statistic"):
+            row.notes[corner] = match.group("statistic")
+        if netlist not in VIEWS:
+            raise InputError(f"{path}:{number}: unknown netlist {netlist!r}")
+        row.views.add(VIEWS[netlist])
+
+
+def read_status(path, rows):
+    by_about = {row.about: row for row in rows}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error})") from None
+    if not lines or _cells(lines[0]) != list(TABLE_HEADER):
+        raise InputError(f"{path}: not a sign-off table")
+    for number, line in enumerate(lines[2:], start=3):
+        cells = _cells(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise InputError(f"{path}:{number}: {len(cells)} cells")
+        row = by_about.get(cells[0])
+        if row is None:
+            raise InputError(f"{path}:{number}: row {cells[0]!r} is not in the configuration")
+        row.status = cells[-1]
+
+
+def _cells(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def view_of(row):
+    family = row.figure.split(".")[0]
+    if family == "model":
+        return "model" if row.figure == "model.error_pct" else "extracted, for the model"
+    if family.startswith("seq_"):
+        return "flow" if family == "seq_flow" else "RTL"
+    return " and ".join(sorted(row.views)) or "none"
+
+
+def load_run(config, folder):
+    rows = load_rows(config)
+    folder = Path(folder)
+    read_values(folder / "values.csv", rows)
+    read_status(folder / "table.md", rows)
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.4g}" if value is not None else "not measured"
+
+
+def corner_cell(row, corner):
+    values = row.values.get(corner)
+    if not values:
+        return "·"
+    text = number(row.worst_of(values))
+    note = row.notes.get(corner)
+    return f"{text} ({note})" if note else text
+
+
+def electrical_table(rows):
+    lines = ["| Row | Limit | tt | ss | ff | Unit | View | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = f"{row.name} (stretch)" if row.stretch else row.name
+        cells = [name, row.limit(), *[corner_cell(row, corner) for corner in CORNERS],
+                 row.unit, view_of(row), row.status]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def results_table(rows):
+    lines = ["| Row | Limit | Worst | Where | Unit | View | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        value, corner = row.worst()
+        where = SHORT.get(corner, "·") if corner else "·"
+        name = f"{row.name} (stretch)" if row.stretch else row.name
+        cells = [name, row.limit(), number(value), where, row.unit,
+                 view_of(row), row.status]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Documents
+# ---------------------------------------------------------------------------
+
+def replace_block(text, name, body, source):
+    begin = f"<!-- generated: {name} -->"
+    end = f"<!-- end of generated: {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise InputError(f"{source}: needs one '{begin}' and one '{end}'")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def stamp(run):
+    return (f"Generated by tools/datasheet.py from the values.csv and table.md "
+            f"of {run}.")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet and README tables")
+    parser.add_argument("--run", required=True, help="the sign-off run, in words")
+    parser.add_argument("--signoff", default="build/signoff",
+                        help="folder of the sign-off runs")
+    parser.add_argument("documents", nargs="+", help="files with generated blocks")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = Path(arguments.signoff)
+        blocks = {}
+        main_rows = load_run(ROOT / "signoff" / "cuna.toml", folder / "cuna" / "spec")
+        blocks["electrical"] = stamp(arguments.run) + "\n\n" + electrical_table(main_rows)
+        blocks["results"] = stamp(arguments.run) + "\n\n" + results_table(main_rows)
+        drawn = []
+        for cell in ("cuna_reset", "cuna_csc", "cuna_cds"):
+            drawn += load_run(ROOT / "signoff" / f"{cell}.toml", folder / cell / "spec")
+        blocks["drawn"] = stamp(arguments.run) + "\n\n" + electrical_table(drawn)
+
+        for document in arguments.documents:
+            path = Path(document)
+            text = path.read_text()
+            for name, body in blocks.items():
+                if f"<!-- generated: {name} -->" in text:
+                    text = replace_block(text, name, body, path)
+            path.write_text(text)
+    except (InputError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
