@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cuna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test channel corners signoff clean layout
+.PHONY: all deps test channel corners signoff clean layout datasheet
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -38,6 +38,14 @@ signoff: deps rtl layout
 		echo "---- signoff run $$config ----"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Tables and curves from the last sign-off run and model records
+DATASHEET_RUN ?= the latest signoff run in build/signoff
+RECORDS_RUN   ?= make model-records
+datasheet: deps
+	$(PYTHON) -m tools.datasheet --run "$(DATASHEET_RUN)" --records build/model \
+		--records-run "$(RECORDS_RUN)" doc/datasheet.md README.md
+	$(PYTHON) -m tools.plots --runs build/signoff/cuna/spec --out doc
 
 clean:
 	rm -rf build

@@ -90,3 +90,17 @@ def test_block_replacement_needs_its_markers():
         "a\n<!-- generated: x -->\nnew\n<!-- end of generated: x -->\nb\n"
     with pytest.raises(InputError):
         replace_block("no markers", "x", "new", "doc")
+
+
+def test_records_table_and_a_garbled_record(tmp_path):
+    from tools.datasheet import records_table
+    for record in ("linearity", "noise", "column"):
+        (tmp_path / f"{record}.txt").write_text(f"tt_27C_1v80: {record} result, met\n")
+    table = records_table(tmp_path)
+    assert "| Noise, 2000 dark frames | tt_27C_1v80 | noise result, met |" in table
+    (tmp_path / "noise.txt").write_text("garbled\n")
+    with pytest.raises(InputError):
+        records_table(tmp_path)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(InputError):
+        records_table(tmp_path)

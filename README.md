@@ -33,8 +33,11 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_ota      | cells/cuna_ota.spice     | Folded-cascode OTA with a MIM load                              |
 | cuna_cds      | cells/cuna_cds.spice     | OTA, C1 of two and C2 of one 1 pF MIM unit with dummies, switches |
 | cuna_buf      | cells/cuna_buf.spice     | Native follower, select switch, gated sink                      |
-| cuna_channel  | cells/cuna_channel.spice | All of the above with kit inverters driving each switch         |
+| cuna_lane     | cells/cuna_lane.spice    | One channel's signal path with kit inverters driving each switch |
+| cuna_channel  | cells/cuna_channel.spice | cuna_bias and one cuna_lane                                     |
+| cuna_column32 | cells/cuna_column32.spice | cuna_bias, 32 cuna_lane and the address decoder                |
 | cuna_seq      | rtl/cuna_seq.sv          | Frame sequencer                                                 |
+| cuna_channel  | model/cuna_channel.sv    | Real-number model of one channel                                |
 
 The load's gate is sampled from the CSC output while rst is high, so the load
 is diode-connected during reset and the CSC output after reset does not carry
@@ -47,41 +50,16 @@ block alone), and every channel bench simulates their extracted netlists.
 
 ## 2 Results
 
-Full scale is 36,000 e-, the charge that gives the rated 0.6 V at the column
-at the lowest conversion gain of the three corners (ff_85C_1v90). It is
-defined once in benches/common/frame.spice with the clock and the phase
-lengths, and every bench takes its photocurrent from it.
+Full scale is 36,000 e-, defined once in benches/common/frame.spice with the
+clock and the phase lengths, and every bench takes its photocurrent from it.
 
-The table lists every row of the specification and the project's own rows.
-The figures come from `signoff run signoff/cuna.toml` at commit 76cae1b, run
-by .ci/run in a fresh clone. cuna_reset, cuna_csc and cuna_cds are simulated
-from their extracted layouts (view "extracted") and the bias generator, holds
-and buffer from their schematics, so rows that judge the whole channel mix
-both views ("channel").
-Each figure is the worst over the corners or samples that the row names.
+The table lists every row of the specification and the project's own rows,
+each at its worst corner or sample. doc/datasheet.md gives every row at each
+corner. Rows not met stand in `signoff/pending` with their reason and best
+figure.
 
-| Row                          | Limit          | Worst figure              | Where                      | View      | Status  |
-|------------------------------|----------------|---------------------------|----------------------------|-----------|---------|
-| csc_gain                     | at least 20    | 43.2 V/V (52.0 at tt)     | ff_85C_1v90                | extracted | met     |
-| miller_gain                  | at most 3      | 2.88 V/V                  | ss_n40C_1v70, top of swing | extracted | met     |
-| noise                        | at most 100    | 84.3 e- (54.0 e- at tt)   | ff_85C_1v90                | extracted | met     |
-| swing                        | at least 0.6   | 0.61 V (0.78 V at tt)     | ss_n40C_1v70               | channel   | met     |
-| ota_pm                       | at least 60    | 79.1 deg                  | ss_n40C_1v70               | channel   | met     |
-| power                        | at most 230    | 172 uW                    | tt_27C_1v80                | channel   | met     |
-| model_agreement              | at most 3      | none, model not built     |                            |           | pending |
-| replica_pm                   | at least 60    | 80.4 deg                  | ss_n40C_1v70               | channel   | met     |
-| bias_startup                 | at most 16     | 10.2 us                   | ff_85C_1v90                | channel   | met     |
-| function_typical             | at most 2      | 0.81%                     | tt_27C_1v80, 8 samples     | channel   | met     |
-| function_corners             | at most 2      | 0.70%                     | tt_27C_1v80                | channel   | met     |
-| sequencer rows               | see the lock   | none, not built           |                            |           | pending |
-| noise_stretch (stretch)      | at most 50     | 84.3 e- (40.5 e- at ss)   | ff_85C_1v90                | extracted | missed  |
-| offset_sigma (stretch)       | at most 2      | 8.8 mV                    | tt_27C_1v80, 20 samples    | channel   | missed  |
-| csc_gain_swing               | at least 20    | 43.2 V/V                  | ff_85C_1v90                | extracted | met     |
-| bright_reads_full_scale      | at least 0.6   | 0.69 V                    | ss_n40C_1v70               | channel   | met     |
-| short_tint_ratio             | at most 2      | 22.1% (2.5% at tt)        | ss_n40C_1v70               | channel   | missed  |
-
-Rows not met stand in `signoff/pending` with their reason and best figure.
-The corner crossings are recorded in doc/crossings.md.
+<!-- generated: results -->
+<!-- end of generated: results -->
 
 ## 3 Use
 
@@ -108,7 +86,13 @@ Further targets:
 | `make layout-png` | Writes doc/layout_CELL.png from each built GDS                |
 | `make corners`    | Runs every channel bench at its three corners                 |
 | `make crossings`  | Runs the channel benches at the corner crossings              |
+| `make seq-bench`  | Runs the self-checking sequencer testbench                    |
+| `make seq-reset`  | Runs the sequencer reset test in Icarus                       |
+| `make seq-flow`   | Takes the sequencer through the stock OpenROAD flow           |
+| `make flow-period-sweep` | Finds the shortest clock period that the flow closes   |
+| `make model-records` | Runs the model bench at each corner, then the long model records |
 | `make signoff`    | Runs `signoff run` on every configuration in signoff/         |
+| `make datasheet`  | Writes the generated tables and curves of doc/datasheet.md and this file from the last sign-off run |
 
 ## 4 Repository
 

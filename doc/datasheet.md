@@ -1,0 +1,217 @@
+# CUNA integrating readout channel
+
+## 1 Design
+
+CUNA is one readout channel for a hybrid infrared focal plane, built at
+transistor level on the SKY130 PDK. The detector integrates its photocurrent
+on the gate of a PMOS common-source cascode (CSC) amplifier. The CSC's gain
+of 40 to 60 divides the noise of every stage after it when that noise is
+referred to the input, and its cascode holds the gain at the input drain
+below 3, so the input device's gate-drain capacitance is not multiplied onto
+the node. A switched-capacitor CDS stage with a gain of 2 around a
+folded-cascode OTA removes the reset level, and a native source follower
+drives a 2 pF column. A SystemVerilog sequencer runs the frame, and a 1x32
+column shares one bias generator and reads its channels through an output
+multiplexer.
+
+The load of the CSC is a degenerated low-threshold NMOS whose gate is
+sampled from the CSC output while the node is reset. The load is then
+diode-connected, so the CSC output after reset does not carry the replica's
+mismatch times the gain. The cascode bias and the CDS reference are sampled
+in the same phase and held through the CDS interval. The reset level comes
+from a replica of the CSC in a feedback loop in the bias generator.
+
+The reset switch, the CSC stage and the CDS stage are drawn in Magic from
+the kit's device generators. Every channel bench simulates their extracted
+netlists, and the bias generator, holds and buffer from their schematics
+with junction areas and estimated wire loads.
+
+## 2 Block diagram
+
+The signal path runs left to right, with the sequencer's controls above it.
+
+```
+  rst            shr              shs                    sel, addr
+   |              |                |                      |
+ det --+--[cuna_reset]--vrst       |                      |
+       |                |          v                      v
+       +--[cuna_csc]--csc--[S_in]--C1--+--[cuna_ota]--cds--[cuna_buf]-- col (2 pF)
+       |     ^   ^   ^                 |        |
+    0.5 pF  vbn vcasp vclp             +--C2----+
+             |   |
+        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm from [cuna_bias] <-- iref
+```
+
+The blocks are listed in the table below, one file each.
+
+| Block          | File                        | Content                                                   |
+|----------------|-----------------------------|-----------------------------------------------------------|
+| cuna_reset     | cells/cuna_reset.spice      | Low-threshold PMOS reset switch with a charge-injection dummy |
+| cuna_csc       | cells/cuna_csc.spice        | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, clamp |
+| cuna_hold      | cells/cuna_hold.spice       | Sample-and-hold of the load gate, the cascode bias and vcm |
+| cuna_bias      | cells/cuna_bias.spice       | Reference mirrors, replica loop for vrst, reference string |
+| cuna_ota       | cells/cuna_ota.spice        | Folded-cascode OTA                                         |
+| cuna_cds       | cells/cuna_cds.spice        | OTA, C1 of two and C2 of one 1 pF MIM unit, switches       |
+| cuna_buf       | cells/cuna_buf.spice        | Native follower, select switch, gated column sink          |
+| cuna_lane      | cells/cuna_lane.spice       | Signal path of one channel with its switch drivers         |
+| cuna_channel   | cells/cuna_channel.spice    | cuna_bias and one cuna_lane                                |
+| cuna_column32  | cells/cuna_column32.spice   | cuna_bias, 32 cuna_lane and the address decoder            |
+| cuna_seq       | rtl/cuna_seq.sv             | Frame sequencer                                            |
+| cuna_channel   | model/cuna_channel.sv       | Real-number model of one channel                           |
+
+## 3 Pins
+
+The channel's pins are given in the table below. The column replaces det by
+det0 to det31, col by out, and adds addr0 to addr4.
+
+| Pin   | Direction | Function                                                     |
+|-------|-----------|--------------------------------------------------------------|
+| det   | input     | Integration node, detector cathode                            |
+| iref  | input     | Reference current, 2 uA into the pin from vdd                  |
+| fast  | input     | Bypasses the bias filters at start-up                          |
+| rst   | input     | Resets the integration node and samples the held biases       |
+| shr   | input     | Clamps the CDS stage to the reset level                       |
+| shs   | input     | Connects the CDS stage to the CSC output                       |
+| sel   | input     | Connects the buffer to the column line                         |
+| col   | output    | Column line, 2 pF load                                         |
+| vdd   | supply    | 1.7 to 1.9 V                                                   |
+| vss   | supply    | Ground                                                         |
+
+The sequencer's pins are given in the next table.
+
+| Pin        | Direction | Function                                                |
+|------------|-----------|---------------------------------------------------------|
+| clk        | input     | 1 MHz frame clock                                       |
+| rst_n      | input     | Asynchronous reset, active low                          |
+| tint[7:0]  | input     | Integration time in clock cycles, raised to 4 if lower  |
+| rst, shr, shs, sel, fast | output | Channel controls                          |
+| addr[4:0]  | output     | Column address during Read                             |
+
+## 4 Operating conditions
+
+The channel is specified over the conditions below. The kit's models do not
+reach cryogenic temperatures, so no cryogenic figure is given.
+
+| Parameter              | Minimum | Typical | Maximum | Unit |
+|------------------------|---------|---------|---------|------|
+| Supply                 | 1.7     | 1.8     | 1.9     | V    |
+| Temperature            | -40     | 27      | 85      | C    |
+| Reference current      |         | 2       |         | uA   |
+| Clock                  |         | 1       |         | MHz  |
+| Detector capacitance   |         | 0.5     |         | pF   |
+| Column load            |         | 2       |         | pF   |
+| Full-scale charge      |         | 36,000  |         | e-   |
+
+The three corners of sign-off are tt_27C_1v80, ss_n40C_1v70 with passives
+high, and ff_85C_1v90 with passives low.
+
+## 5 Frame timing
+
+A frame is a fixed sequence of phases counted in clock cycles. The numbers
+are kept in benches/common/frame.spice, from which every bench and the
+sequencer testbench take them.
+
+| Phase     | Outputs high    | Length           | Action                                         |
+|-----------|-----------------|------------------|------------------------------------------------|
+| Start-up  | fast, rst, shr, shs | 16 cycles, once after rst_n | Biases settle with their filters bypassed |
+| Reset     | rst, shr, shs   | 4 cycles         | Node reset, held biases sampled               |
+| Settle    | shr, shs        | 3 cycles         | CSC output settles, CDS clamped               |
+| Integrate | shs             | tint cycles      | CDS output follows the CSC output             |
+| Hold      |                 | 1 cycle          | CDS output held                               |
+| Read      | sel             | 3 cycles, 32 in the column | Column driven, addr steps once a cycle |
+
+A new tint takes effect at the next frame. The photocurrent also integrates
+during Settle, so the CSC range holds the signal of tint + 3 cycles.
+
+![Frame at the typical corner: dark, I and 2I frames, then frames at 20 and 100 times full scale](plot_frame.png)
+
+## 6 Electrical characteristics
+
+Every row of the specification and the project's own rows are listed below
+at each corner. A row with mismatch samples gives its worst sample. The view
+says which netlists were simulated: "extracted" where the reset switch, CSC
+and CDS stage come from their layouts (the other blocks from schematics),
+"schematic" where no drawn block is in the bench, "model" for the channel
+model, "extracted, for the model" for the block figures that the model
+takes, and "RTL" or "flow" for the sequencer.
+
+<!-- generated: electrical -->
+<!-- end of generated: electrical -->
+
+The drawn blocks each have a configuration of their own, with DRC, LVS and
+one row on the block alone.
+
+<!-- generated: drawn -->
+<!-- end of generated: drawn -->
+
+The noise at ff_85C_1v90 is the worst, and its weighted spectrum and the
+largest device shares are shown below. The bench detector's leakage diode
+(xdleak) contributes its own shot noise there.
+
+![Weighted noise spectrum and device shares at ff_85C_1v90](plot_noise.png)
+
+The integration ramp at the column and its INL over the rated swing are
+shown at the three corners.
+
+![Integration ramp and INL](plot_ramp.png)
+
+The loop gain and phase of the CDS OTA in its switch phases and of the
+replica loop are shown at the typical corner.
+
+![OTA and replica loops](plot_loops.png)
+
+## 7 Model
+
+The real-number model (model/cuna_channel.sv) follows the channel's
+equations. The node integrates photocurrent and detector leakage on its
+capacitance from the end of Reset. The CSC transfer is a cubic in the node's
+drop below the reset level, fitted to the extracted CSC over the rated
+swing. The CDS stage subtracts the CSC output at the end of Settle from the
+one at the end of Integrate, times its gain, and the buffer transfer is a
+cubic in the CDS output's departure from its dark level. Read noise is
+drawn once a frame from a seeded Gaussian, sized by the noise bench's .noise
+estimate, which already holds the CDS kT/C over the gain.
+
+The model bench (tools/model_bench.py) runs the ramp, noise and frame
+benches on the sign-off netlist at each corner, fits the model, and runs it
+in Icarus against the frame bench at 0, I and 2I. Its figures are in
+section 6 (model_agreement, model_csc_gain, model_node_capacitance and
+model_noise).
+
+Records too long for sign-off run on the model with the parameters of each
+corner, by `make model-records`. Their results are listed below, failures
+too.
+
+<!-- generated: records -->
+<!-- end of generated: records -->
+
+## 8 Column
+
+The 1x32 column (cells/cuna_column32.spice) holds one cuna_bias, 32
+cuna_lane instances and a decoder of kit gates that gives lane k its select
+only while sel is high and addr equals k. The sequencer is built with a Read
+of 32 cycles. The column bench runs at transistor level at the typical
+corner with a dark frame, a frame with channel 13 dark among 31 at full
+scale, and a frame with channel k at (k + 1)/32 of full scale. Its rows are
+column_order and column_crosstalk in section 6. The model runs the same
+pattern at every corner (`make model-column`, section 7).
+
+## 9 Faults and crossings
+
+Four faults are planted in copies of the project by sign-off, each a slip
+that a designer could make. Each must turn a passing row into a failing one.
+
+| Fault           | Patch                                  | Caught by                 |
+|-----------------|----------------------------------------|---------------------------|
+| short_cascode   | tests/faults/csc_short_cascode.patch   | miller_gain               |
+| short_load      | tests/faults/csc_short_load.patch      | model_csc_gain            |
+| pair finger swapped | tests/faults/cds_pair_finger_swapped.patch | LVS of cuna_cds    |
+| early_sample    | tests/faults/seq_early_sample.patch    | sequencer_bench           |
+
+The short load (M3 at 0.15 um) leaves the CSC without gain at every corner,
+so the model bench reports the CSC gain of a straight line and none of the
+model's other figures.
+
+The corner crossings that the ranges allow (ss at 1.9 V, ff at 1.7 V, and
+passives high against fast transistors and low against slow ones) are run
+by `make crossings` and recorded in doc/crossings.md.
