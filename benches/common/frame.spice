@@ -20,7 +20,7 @@
 * Full scale
 * ------------------------------------------------------------------------------
 
-* The charge that gives 0.6 V at the column at the lowest conversion gain
-* of the three corners (ff_85C_1v90), in electrons
+* Full-scale charge in electrons. It was sized for 0.6 V at the column at
+* ff_85C_1v90 on an earlier CSC, and now gives 0.55 V there (doc/failures.md)
 .param qfs_e          = 36000
 .param qfs            = {qfs_e*1.602176634e-19}

@@ -152,3 +152,44 @@ MIM edge broke capm.11 and capm.2b, so the capacitor rows are 6 um apart.
 The snake resistors of the CSC extracted longer than drawn by a bend
 allowance that changes with leg length, so their legs are set from
 extraction runs (XRD 59.02 um, XRG 700.1 um against 59 and 700).
+
+## 20 Channel model
+
+The first model integrated the node through Reset. Its reset handler read
+the new level of rst, so at the fall of rst it added the whole reset
+interval to the node's drop. This cancelled in the CDS difference while the
+CSC fit was linear, and moved the read value once the cubic fit was used.
+The handler now integrates with the state that held before the change. A
+second fault was in Icarus, which did not match a string in a case
+statement inside a task and left every parameter at its default while the
+run still exited with status 0. The parameter names are now compared with
+if statements, and the model bench fails on any "ERROR" that vvp prints.
+
+The first model also drew read noise at every fall of shs, including the
+release from an unknown level at power-up. Samples are now taken on true
+falling edges only.
+
+## 21 Short-load fault shorted the CSC layout
+
+With the load M3 at 0.15 um, the CSC layout script placed the vss taps
+between the load's drain and source stripes at a pitch they no longer fit,
+and extraction found out shorted to vss. A tap now goes between two stripes
+only where the pitch is at least 1.0 um. The drawn CSC at its own length
+is unchanged, which a layer-by-layer XOR of the GDS before and after showed
+(no difference on any layer). With that, the short-load fault extracts and
+leaves the CSC without gain at every corner.
+
+The ramp bench divided by the column's slope to scale its second pass. With
+a dead CSC that slope is zero and ngspice stopped with an error, which is a
+crash and not a caught fault. The ramp is now left unscaled when the column
+does not fall, so the post script rejects the record instead.
+
+## 22 Full scale at the fast corner
+
+Full scale (36,000 e-) was sized for 0.6 V at the column at ff_85C_1v90.
+The model bench's frames now give 0.55 V there (0.69 V at tt), and the
+transistor frame bench agrees (0.137 V at a quarter of full scale at ff).
+The conversion gain fell with the drawn CSC and its extracted node
+capacitance (757 fF at ff against the 0.5 pF detector). Full scale is a
+definition of the project and no row depends on it reaching 0.6 V at ff,
+so it is kept, and the datasheet states the full-scale step at each corner.
