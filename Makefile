@@ -14,6 +14,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/tb.mk
 include mk/model.mk
+include mk/flow.mk
 
 all: rtl
 
