@@ -144,6 +144,13 @@ one row on the block alone.
 <!-- generated: drawn -->
 <!-- end of generated: drawn -->
 
+The three drawn blocks are shown below (reset switch, CSC stage, CDS stage),
+as written by `make layout-png` from the built GDS.
+
+![cuna_reset layout](layout_cuna_reset.png)
+![cuna_csc layout](layout_cuna_csc.png)
+![cuna_cds layout](layout_cuna_cds.png)
+
 The noise at ff_85C_1v90 is the worst, and its weighted spectrum and the
 largest device shares are shown below. The bench detector's leakage diode
 (xdleak) contributes its own shot noise there.
