@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module cuna_seq #(
-    parameter int READ_CYCLES = 3
+    parameter int READ_CYCLES    = 3,
+    parameter int STARTUP_CYCLES = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,11 +19,15 @@ module cuna_seq #(
     output logic [4:0] addr
 );
 
-    localparam int STARTUP_CYCLES = 16;
     localparam int RESET_CYCLES   = 4;
     localparam int SETTLE_CYCLES  = 3;
     localparam int HOLD_CYCLES    = 1;
     localparam int TINT_MIN       = 4;
+
+    // The phase counter is 8 bits wide
+    if (STARTUP_CYCLES < 1 || STARTUP_CYCLES > 255 || READ_CYCLES < 1 || READ_CYCLES > 255) begin : length_check
+        $error("cuna_seq: STARTUP_CYCLES and READ_CYCLES must lie in 1 to 255");
+    end
 
     typedef enum logic [2:0] {
         STARTUP,

@@ -13,6 +13,10 @@
 .param hold_cycles    = 1
 .param read_cycles    = 3
 
+* The column's start-up, long enough for the shared bias lines to charge the
+* holds of 32 lanes (doc/failures.md)
+.param column_startup_cycles = 96
+
 * The bench clock's first rising edge after the release of rst_n at 8 us
 .param tfirst_edge    = 8.5u
 

@@ -193,3 +193,25 @@ The conversion gain fell with the drawn CSC and its extracted node
 capacitance (757 fF at ff against the 0.5 pF detector). Full scale is a
 definition of the project and no row depends on it reaching 0.6 V at ff,
 so it is kept, and the datasheet states the full-scale step at each corner.
+
+## 23 Column holds charged too slowly
+
+The first transistor runs of the column read a dark level that rose by
+about 25 mV a frame and misread 28 of 32 slots, with the dark channel 5 to
+6% of full scale off its level. The shared vcasp and vcm lines held their
+levels, but each lane's holds did not. The lines come from weak sources (a
+300 kohm resistor and a resistor string behind filters of about 265 kohm
+and 2 to 5 pF), and 32 holds of 3 pF take tens of microseconds to charge
+from them, while each Reset lasts 4 us. The held cascode bias read 0.37,
+0.41 and 0.50 V in the first three frames against a 0.91 V line.
+
+Two changes mend it. The column drives vcasp and vcm through unity-gain
+followers (two cuna_ota), and its build of the sequencer holds Start-up (rst
+high, filters bypassed) for 96 cycles instead of 16, so the holds charge
+before the first frame. The single channel keeps 16. A review run of the
+bias with 64 holds found that the longer start-up alone left the held
+cascode bias 90 to 110 mV short at every corner. With the followers the
+holds come within 1 mV of their lines in 26 to 30 us at tt and ff, and in
+108 us at ss_n40C_1v70, where the held cascode bias is still 0.94 mV short
+at the end of the first Reset. The phase counter is 8 bits wide, so the
+sequencer now refuses a start-up or Read longer than 255 cycles.
