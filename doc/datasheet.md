@@ -185,6 +185,15 @@ in Icarus against the frame bench at 0, I and 2I. Its figures are in
 section 6 (model_agreement, model_csc_gain, model_node_capacitance and
 model_noise).
 
+The fits cover the rated swing, where the column's ramp keeps its INL
+within 1%. Past its end the model continues the CSC along its end slope and
+holds the column at the lowest fitted level. At ss_n40C_1v70, where the
+conversion gain carries full scale past the rated swing, the model's
+full-scale records therefore show that limit rather than the circuit's own
+gradual compression. A fit over a window with 3% or 5% INL moved the
+agreement at ss to 2.5% and 3.8% and still left 11% and 6% INL at full
+scale, so the 1% window is kept.
+
 Records too long for sign-off run on the model with the parameters of each
 corner, by `make model-records`. Their results are listed below, failures
 too.
@@ -195,13 +204,24 @@ too.
 ## 8 Column
 
 The 1x32 column (cells/cuna_column32.spice) holds one cuna_bias, 32
-cuna_lane instances and a decoder of kit gates that gives lane k its select
-only while sel is high and addr equals k. The sequencer is built with a Read
-of 32 cycles. The column bench runs at transistor level at the typical
-corner with a dark frame, a frame with channel 13 dark among 31 at full
-scale, and a frame with channel k at (k + 1)/32 of full scale. Its rows are
-column_order and column_crosstalk in section 6. The model runs the same
-pattern at every corner (`make model-column`, section 7).
+cuna_lane instances, two unity-gain followers (cuna_ota) that drive the
+shared vcasp and vcm lines into the lanes' holds, and a decoder of kit gates
+that gives lane k its select only while sel is high and addr equals k. Its
+build of the sequencer reads for 32 cycles and holds Start-up for 96 cycles
+rather than 16, so that the 32 sets of holds are charged before the first
+frame. The first frames after power-up in a column with the 16-cycle
+start-up read tens of millivolts off (doc/failures.md, note 23).
+
+The column bench runs at transistor level at the typical corner, at the
+nominal tint of 20 cycles, with a dark frame, a frame with channel 13 dark
+among 31 at full scale, and a frame with channel k at (k + 1)/32 of full
+scale. Its rows are column_order and column_crosstalk in section 6. The
+bench alone uses a relative tolerance of 1e-3, and one run takes about
+25 minutes on one thread, over the 10 minutes aimed at. A shorter tint
+was tried and dropped, because at tint = 4 the settle cycles carry full
+scale past the CSC range (short_tint_ratio) and the bright channels no
+longer read full scale. The model runs the same pattern at every corner
+(`make model-column`, section 7), with no bias settling of its own.
 
 ## 9 Faults and crossings
 
