@@ -123,6 +123,13 @@ sequencer testbench take them.
 A new tint takes effect at the next frame. The photocurrent also integrates
 during Settle, so the CSC range holds the signal of tint + 3 cycles.
 
+The sequencer is checked by a self-checking testbench around the channel
+model (tb/cuna_seq_tb.sv: tint of 4, 5, 20 and 255, tint below 4, a tint
+change and rst_n in mid-frame, the 32-step Read) and by a reset test in
+Icarus that counts unknown outputs. It goes through the stock OpenROAD flow
+on sky130hd with no routing or antenna violation, and its shortest closing
+period there is 5 ns (doc/sequencer_flow.md).
+
 ![Frame at the typical corner: dark, I and 2I frames, then frames at 20 and 100 times full scale](plot_frame.png)
 
 ## 6 Electrical characteristics
