@@ -154,8 +154,8 @@ XCOL
 + seq_addr0 seq_addr1 seq_addr2 seq_addr3 seq_addr4 out vdd 0  cuna_column32
 CCOL    out   0  2p
 
-* The XSPICE bridges lower trtol to 1, which triples the time steps of the
-* 32 lanes. The SPICE default of 7 is restored, because the column reads of a
+* The XSPICE bridges lower trtol to 1, which nearly doubles the time points
+* of the 32 lanes. The SPICE default of 7 is restored, because the reads of a
 * four-lane cut moved by less than 0.3 mV with it.
 .option xtrtol=7
 

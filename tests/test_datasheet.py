@@ -104,3 +104,13 @@ def test_records_table_and_a_garbled_record(tmp_path):
     (tmp_path / "noise.txt").unlink()
     with pytest.raises(InputError):
         records_table(tmp_path)
+
+
+def test_drawn_cells_make_a_schematic_run_mixed(run, tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text((CASE / "config.toml").read_text()
+                      + '\n[[cell]]\nname = "x"\nlayout = "x.gds"\n')
+    rows = {row.name: row for row in load_run(config, run)}
+    table = electrical_table(list(rows.values()))
+    assert "| spread | ≤ 2 | 1.5 (3 samples) | · | · | % | mixed | met |" in table
+    assert "| gain | ≥ 20 | 40 | 50 | 30 | V/V | extracted | met |" in table

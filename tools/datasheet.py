@@ -15,7 +15,7 @@ from tools.readers import InputError
 ROOT    = Path(__file__).resolve().parents[1]
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v70", "ff_85C_1v90")
 SHORT   = {"tt_27C_1v80": "tt", "ss_n40C_1v70": "ss", "ff_85C_1v90": "ff"}
-VIEWS   = {"layout": "extracted", "schematic": "schematic"}
+VIEWS   = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least",
                 "Greatest", "Status")
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+)|, (?P<statistic>.+))?$")
@@ -34,6 +34,7 @@ class Row:
     notes: dict = field(default_factory=dict)     # corner -> sample note
     views: set = field(default_factory=set)
     status: str = "not measured"
+    mixed: bool = False
 
     def limit(self):
         parts = []
@@ -70,9 +71,11 @@ def load_rows(config):
     """Rows of a configuration and its included limits, in order."""
     config = Path(config)
     rows = []
+    drawn = False
     for path in _config_chain(config):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
+        drawn |= any("layout" in cell for cell in data.get("cell", []))
         for spec in data.get("spec", []):
             rows.append(Row(name=spec["name"], about=spec.get("about", spec["name"]),
                             figure=spec["figure"], unit=spec.get("unit", ""),
@@ -80,6 +83,11 @@ def load_rows(config):
                             stretch=spec.get("stretch", False)))
     if not rows:
         raise InputError(f"{config}: no [[spec]] row")
+    # In a configuration with drawn cells, a run that is not all layout
+    # simulates those cells extracted and the rest from schematics
+    if drawn:
+        for row in rows:
+            row.mixed = True
     return rows
 
 
@@ -160,7 +168,9 @@ def view_of(row):
         return "model" if row.figure == "model.error_pct" else "extracted, for the model"
     if family.startswith("seq_"):
         return "flow" if family == "seq_flow" else "RTL"
-    return " and ".join(sorted(row.views)) or "none"
+    views = {"mixed" if row.mixed and view == "schematic" else view
+             for view in row.views}
+    return " and ".join(sorted(views)) or "none"
 
 
 def load_run(config, folder):
