@@ -9,11 +9,11 @@ CUNA 1x32 column: channel order and crosstalk through the output multiplexer
 
 * The column build of the sequencer reads one channel a cycle, and its
 * start-up is long enough for the shared bias lines to charge the holds of
-* 32 lanes. The frames integrate for the nominal 20 cycles, because at the
-* shortest tint the settle cycles carry full scale past the CSC range.
+* 32 lanes. At tint = 4 the settle cycles would carry full scale past the
+* CSC range, so the frames integrate for 8 cycles.
 .param read_cycles    = 32
 .param startup_cycles = {column_startup_cycles}
-.param tint        = 20
+.param tint           = {column_tint}
 
 .param ifs       = {qfs/(tint*tclk)}
 .param tframe    = {(reset_cycles + settle_cycles + tint + hold_cycles + read_cycles)*tclk}

@@ -134,8 +134,7 @@ def column_reads(parameter_file, frames, tint, folder):
 
 def run_column(parameter_file, folder):
     pattern, ramp, step = column_pattern()
-    tint = read_params(ROOT / "benches" / "common" / "sequencer_core.spice",
-                       ("tint",))["tint"]
+    tint = read_params(FRAME, ("column_tint",))["column_tint"]
     current = full_scale_current(tint)
     frames = [[0.0] * CHANNELS, [0.0] * CHANNELS,
               [share * current for share in pattern],

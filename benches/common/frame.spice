@@ -17,6 +17,10 @@
 * holds of 32 lanes (doc/failures.md)
 .param column_startup_cycles = 96
 
+* The column bench's integration time. Every cycle costs the 32 lanes about
+* 3 s of simulation, so its frames integrate for 8 cycles rather than 20.
+.param column_tint = 8
+
 * The bench clock's first rising edge after the release of rst_n at 8 us
 .param tfirst_edge    = 8.5u
 

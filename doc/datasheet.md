@@ -271,15 +271,28 @@ rather than 16, so that the 32 sets of holds are charged before the first
 frame. The first frames after power-up in a column with the 16-cycle
 start-up read tens of millivolts off (doc/failures.md, note 23).
 
-The column bench runs at transistor level at the typical corner, at the
-nominal tint of 20 cycles, with a dark frame, a frame with channel 13 dark
-among 31 at full scale, and a frame with channel k at (k + 1)/32 of full
-scale. Its rows are column_order and column_crosstalk in section 6. The
-bench alone uses a relative tolerance of 1e-3, and one run takes about
-25 minutes on one thread, over the 10 minutes aimed at. A shorter tint
-was tried and dropped, because at tint = 4 the settle cycles carry full
-scale past the CSC range (short_tint_ratio) and the bright channels no
-longer read full scale. The model runs the same pattern at every corner
+The column bench runs at transistor level at the typical corner with a
+dark frame, a frame with channel 13 dark among 31 at full scale, and a
+frame with channel k at (k + 1)/32 of full scale. Its rows are column_order
+and column_crosstalk in section 6. The bench alone uses a relative
+tolerance of 1e-3. Its frames integrate for 8 cycles (column_tint in
+benches/common/frame.spice) rather than the nominal 20, because every
+cycle of the 32 lanes costs about 3 s of simulation. At tint = 4 the settle
+cycles would carry full scale past the CSC range (short_tint_ratio).
+
+The run's cost was measured on the deck that `signoff sim signoff/cuna.toml
+column --corner tt_27C_1v80` writes, run in ngspice on one thread with its
+resource counters. At tint = 20 it took 18 minutes, of which 15 minutes were
+transient analysis over 12,349 time points and 3 minutes were the expansion
+of the kit's device subcircuits. About 36 time points fall in every clock
+cycle, most of them where the time step regrows after a clock edge, so the
+96-cycle start-up takes 27% of the run and every Read cycle about 57
+points. At tint = 8 the run took 16 minutes and read 0 channels out of order
+with the dark channel 0.007% of full scale off its dark level. The run stays
+over the 10 minutes aimed at, because the start-up and the three 32-cycle
+Reads are fixed by the column.
+
+The model runs the same pattern at the same tint at every corner
 (`make model-column`, section 7), with no bias settling of its own.
 
 ## 9 Faults and crossings
