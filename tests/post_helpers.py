@@ -37,3 +37,11 @@ def figures(stdout):
         name, value = line.split("=")
         result[name.strip()] = float(value)
     return result
+
+
+def assert_failed(completed):
+    """A post script that refused its input: an exit code, a reason on
+    stderr, and no figure on stdout."""
+    assert completed.returncode != 0
+    assert completed.stderr.strip()
+    assert not FIGURE.search(completed.stdout)

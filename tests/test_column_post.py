@@ -13,7 +13,7 @@ import pytest
 from tools.column_post import (CHANNELS, crosstalk_pct, full_scale,
                                order_errors, read_channels)
 
-from post_helpers import (CASES, FIGURE, REPOSITORY, figures,
+from post_helpers import (CASES, REPOSITORY, assert_failed, figures,
                           load_case_generator, run_post)
 
 CASE_FOLDERS = ("column_in_order", "column_crosstalk_negative",
@@ -25,12 +25,6 @@ CASE_FOLDERS = ("column_in_order", "column_crosstalk_negative",
 
 def load_generator():
     return vars(load_case_generator("make_column_cases"))
-
-
-def assert_failed(completed):
-    assert completed.returncode != 0
-    assert completed.stderr.strip()
-    assert not FIGURE.search(completed.stdout)
 
 
 def run_case(name):

@@ -17,7 +17,7 @@ import pytest
 from tools.flow_report import (ReportError, count_antenna, count_drc,
                                figures, read_sta, route_log_counts)
 
-from post_helpers import CASES, FIGURE, REPOSITORY
+from post_helpers import CASES, REPOSITORY, assert_failed
 
 FILES = {"drc": "5_route_drc.rpt", "antenna": "drt_antennas.log",
          "sta": "sta.log", "route-log": "5_2_route.log"}
@@ -50,12 +50,6 @@ def parse(stdout):
         "violations", "setup_slack_ns", "hold_slack_ns"]
     values = [line.split(" = ")[1] for line in lines]
     return int(values[0]), float(values[1]), float(values[2])
-
-
-def assert_failed(completed):
-    assert completed.returncode != 0
-    assert completed.stderr.strip()
-    assert not FIGURE.search(completed.stdout)
 
 
 def swap_corners(text):

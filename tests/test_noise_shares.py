@@ -15,7 +15,7 @@ from tools.noise_shares import (Share, check_sum, instance_name,
                                 instance_spectra, write_table)
 from tools.readers import InputError, read_wrdata
 
-from post_helpers import CASES, FIGURE, figures, load_case_generator
+from post_helpers import CASES, assert_failed, figures, load_case_generator
 from post_helpers import run_post as run_module
 EULER_GAMMA = 0.5772156649015329
 F1, F2 = 1.0, 10e6
@@ -49,10 +49,8 @@ def read_shares(folder):
     return rows
 
 
-def assert_failed(completed, folder):
-    assert completed.returncode != 0
-    assert completed.stderr.strip()
-    assert not FIGURE.search(completed.stdout)
+def assert_refused(completed, folder):
+    assert_failed(completed)
     assert not (folder / "noise_shares.txt").exists()
 
 
@@ -249,7 +247,7 @@ def test_total_that_does_not_add_up_fails(tmp_path, factor):
     folder = copy_case(tmp_path)
     scale_psd(folder, factor)
     completed = run_post(folder)
-    assert_failed(completed, folder)
+    assert_refused(completed, folder)
     assert "add to" in completed.stderr
 
 
@@ -342,13 +340,13 @@ def test_device_faults_fail(tmp_path, fault):
         path.unlink()
     else:
         path.write_text(change(path.read_text()))
-    assert_failed(run_post(folder), folder)
+    assert_refused(run_post(folder), folder)
 
 
 def test_garbled_case_fails(tmp_path):
     folder = copy_case(tmp_path, "shares_garbled")
     completed = run_post(folder)
-    assert_failed(completed, folder)
+    assert_refused(completed, folder)
     assert "fields" in completed.stderr
 
 
@@ -356,7 +354,7 @@ def test_failed_run_leaves_no_stale_table(tmp_path):
     folder = copy_case(tmp_path)
     assert run_post(folder).returncode == 0
     (folder / "noise_devices.txt").unlink()
-    assert_failed(run_post(folder), folder)
+    assert_refused(run_post(folder), folder)
 
 
 def test_cases_match_their_generator(tmp_path):

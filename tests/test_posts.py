@@ -13,7 +13,7 @@ import pytest
 from tools.cds_noise import BOLTZMANN, CHARGE, ZERO_C
 from tools.readers import InputError, read_values, read_wrdata
 
-from post_helpers import (CASES, FIGURE, REPOSITORY, figures,
+from post_helpers import (CASES, REPOSITORY, assert_failed, figures,
                           load_case_generator, run_post)
 
 # Copied from the layout of an ngspice 45 wrdata file of a .noise run
@@ -32,12 +32,6 @@ NGSPICE_AC = (
 
 def load_generator():
     return vars(load_case_generator("make_noise_ramp_cases"))
-
-
-def assert_failed(completed):
-    assert completed.returncode != 0
-    assert completed.stderr.strip()
-    assert not FIGURE.search(completed.stdout)
 
 
 # ---------------------------------------------------------------------------
