@@ -50,7 +50,30 @@ def test_samples_are_counted_and_views_named(run):
 
 def test_results_table_gives_the_worst_corner(run):
     table = results_table(list(rows_by_name(run).values()))
-    assert "| noise | ≤ 100 | 84 | ss | e- | extracted | met |" in table
+    assert "| noise | ≤ 100 | 84 | ss | e- | 16 % | extracted | met |" in table
+
+
+def test_margin_is_taken_inside_the_limit(run):
+    rows = rows_by_name(run)
+    assert rows["gain"].margin(30.0) == pytest.approx((50.0, "%"))
+    assert rows["noise"].margin(84.0) == pytest.approx((16.0, "%"))
+    assert rows["noise"].margin(120.0) == pytest.approx((-20.0, "%"))
+    assert rows["gain"].margin(None) == (None, "")
+
+
+def test_margin_of_a_window_is_the_nearer_bound(run):
+    row = rows_by_name(run)["gain"]
+    row.minimum, row.maximum = 1.9, 2.1
+    assert row.margin(2.08)[0] == pytest.approx(0.02 / 2.1 * 100)
+    assert row.margin(1.94)[0] == pytest.approx(0.04 / 1.9 * 100)
+
+
+def test_margin_against_a_zero_bound_keeps_the_unit(run):
+    row = rows_by_name(run)["noise"]
+    row.maximum, row.unit = 0, "ns"
+    assert row.margin(-3.0) == pytest.approx((3.0, "ns"))
+    row.maximum, row.minimum = None, 0
+    assert row.margin(-3.0) == pytest.approx((-3.0, "ns"))
 
 
 def test_missing_run_files_fail(run):

@@ -53,6 +53,21 @@ class Row:
         centre = (self.minimum + self.maximum) / 2
         return max(values, key=lambda value: abs(value - centre))
 
+    def margin(self, value):
+        """Distance of a figure inside its limit, in percent of a non-zero bound
+        and in the row's unit where the bound is zero; negative when missed."""
+        if value is None:
+            return None, ""
+        distances = []
+        if self.minimum is not None:
+            distances.append((value - self.minimum, self.minimum))
+        if self.maximum is not None:
+            distances.append((self.maximum - value, self.maximum))
+        distance, bound = min(distances)
+        if bound == 0:
+            return distance, self.unit
+        return distance / abs(bound) * 100, "%"
+
     def worst(self):
         pairs = [(self.worst_of(values), corner)
                  for corner, values in self.values.items()]
@@ -209,15 +224,22 @@ def electrical_table(rows):
     return "\n".join(lines)
 
 
+def margin_cell(row, value):
+    distance, unit = row.margin(value)
+    if distance is None:
+        return "·"
+    return f"{distance:.3g} {unit}".strip()
+
+
 def results_table(rows):
-    lines = ["| Row | Limit | Worst | Where | Unit | View | Status |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Worst | Where | Unit | Margin | View | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         value, corner = row.worst()
         where = SHORT.get(corner, "·") if corner else "·"
         name = f"{row.name} (stretch)" if row.stretch else row.name
         cells = [name, row.limit(), number(value), where, row.unit,
-                 view_of(row), row.status]
+                 margin_cell(row, value), view_of(row), row.status]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
