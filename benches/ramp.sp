@@ -11,6 +11,11 @@ CUNA integration ramp at the column for swing and INL
 * runs past the end of the linear range at every corner, with the same
 * share of its signal before the clamp as a full-scale frame.
 .param iramp  = {0.5*qfs/(20*tclk)}
+
+* With rated_tint set, the second ramp runs instead at the full-scale
+* photocurrent of that integration time, so the charge before the clamp is
+* that of a full-scale frame at rated_tint.
+.param rated_tint = 0
 .param tstart = {1u}
 .param trst   = {reset_cycles*tclk}
 .param tclamp = {(reset_cycles + settle_cycles)*tclk}
@@ -26,7 +31,10 @@ VRAMP   ramp_on 0  pwl(0 0 {tstart} 0 {tstart + 1n} 1)
 RRAMP   ramp_on 0  1meg
 BIPH    det   0  i = v(ramp_on)*v(iramp)
 CDET    det   0  0.5p
-XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+XDLEAK  0     leak  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
+VLEAK   leak  det  0
+VRATED  rated 0  {rated_tint > 0 ? qfs/(rated_tint*tclk) : 0}
+RRATED  rated 0  1meg
 VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
 VTCL    tcl   0  {tclamp}
@@ -70,6 +78,9 @@ let scaled = v(iramp)[0]
 if slope > 0
   let scaled = v(iramp)[0]*0.8/(slope*20e-6)
 end
+if v(rated)[0] > 0
+  let scaled = v(rated)[0]
+end
 set scaled = "$&scaled"
 alter @viramp[dc] = $scaled
 
@@ -87,10 +98,16 @@ wrdata ramp_blocks.txt v_node v_csc v_cds v_col
 let t0 = v(tcl)[0] + 0.5e-6
 let t1 = v(tcl)[0] + 23e-6
 let photocurrent = v(iramp)[0]
+* Dark current is read while reset holds the node still, because the
+* diode's charging current swamps its leakage along the ramp
+let t_leak = v(trs)[0] - 1e-6
+let t_release = v(trs)[0]
+meas tran ileak avg i(vleak) from=$&t_leak to=$&t_release
+let dark_current = -ileak
 echo "ramp_t0_s = $&t0" > ramp_params.txt
 echo "ramp_t1_s = $&t1" >> ramp_params.txt
 echo "photocurrent_a = $&photocurrent" >> ramp_params.txt
-let t_release = v(trs)[0]
+echo "dark_current_a = $&dark_current" >> ramp_params.txt
 let t_clamp = v(tcl)[0]
 echo "reset_release_s = $&t_release" >> ramp_params.txt
 echo "clamp_release_s = $&t_clamp" >> ramp_params.txt

@@ -249,12 +249,14 @@ def test_ramp_post_typical_case():
     completed = run_post("ramp_post", CASES / "ramp_typical")
     assert completed.returncode == 0, completed.stderr
     result = figures(completed.stdout)
-    assert list(result) == ["swing_v", "inl_pct", "cnode_ff"]
+    assert list(result) == ["swing_v", "inl_pct", "cnode_ff", "range_e"]
     assert result["swing_v"] == pytest.approx(case["expected_ramp_swing"](),
                                               rel=1e-3)
     assert result["inl_pct"] <= 1.0
     assert result["inl_pct"] == pytest.approx(1.0, rel=2e-3)
     assert result["cnode_ff"] == pytest.approx(950.0, rel=1e-5)
+    assert result["range_e"] == pytest.approx(case["expected_ramp_range_e"](),
+                                              rel=2e-3)
 
 
 def test_ramp_post_garbled_case():
@@ -274,6 +276,8 @@ RAMP_FAULTS = {
     "missing parameter": ("ramp_params.txt",
                           lambda text: text.replace("photocurrent_a = 5e-10",
                                                     "")),
+    "missing dark current": ("ramp_params.txt",
+                             lambda text: text.replace("dark_current_a", "dark_a")),
     "duplicate parameter": ("ramp_params.txt",
                             lambda text: text + "ramp_t0_s = 5e-06\n"),
     "start after end":   ("ramp_params.txt",

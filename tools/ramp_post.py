@@ -8,7 +8,8 @@ from pathlib import Path
 from tools.ramp import cnode_from_ramp, ramp_swing
 from tools.readers import post_main, read_values, read_wrdata
 
-PARAMETERS   = ("ramp_t0_s", "ramp_t1_s", "photocurrent_a")
+PARAMETERS   = ("ramp_t0_s", "ramp_t1_s", "photocurrent_a", "dark_current_a")
+ELECTRON     = 1.602176634e-19
 INL_LIMIT    = 1.0      # percent
 NODE_FIT_END = 0.25     # fraction of the swing window
 NODE_SIGN    = -1
@@ -30,10 +31,14 @@ def measure(folder):
     cnode = cnode_from_ramp(time, ramp["v_node"], params["photocurrent_a"],
                             t0, fit_end, expected_sign=NODE_SIGN)
 
+    # Photo and dark charge that the node takes over the window
+    charge = (params["photocurrent_a"] + params["dark_current_a"]) * (swing.t_end_s - t0)
+
     return [
         ("swing_v",  swing.swing_v),
         ("inl_pct",  swing.inl_pct),
         ("cnode_ff", cnode * 1e15),
+        ("range_e",  charge / ELECTRON),
     ]
 
 

@@ -19,6 +19,7 @@ HERE = Path(__file__).resolve().parent
 # ---------------------------------------------------------------------------
 
 PHOTOCURRENT = 0.5e-9       # A
+DARK_CURRENT = 0.05e-9      # A, ramp bench only
 CNODE        = 0.95e-12     # F
 CSC_GAIN     = 40.0         # V/V, inverting
 CDS_GAIN     = 2.0          # V/V, inverting
@@ -123,11 +124,16 @@ def make_ramp(folder):
         "ramp_t0_s":      RAMP_T0,
         "ramp_t1_s":      RAMP_T1,
         "photocurrent_a": PHOTOCURRENT,
+        "dark_current_a": DARK_CURRENT,
     })
 
 
 def expected_ramp_swing():
     return COL_SLOPE * COL_WINDOW + COL_BEND * COL_WINDOW ** 2
+
+
+def expected_ramp_range_e():
+    return (PHOTOCURRENT + DARK_CURRENT) * COL_WINDOW / 1.602176634e-19
 
 
 # ---------------------------------------------------------------------------
