@@ -23,8 +23,10 @@ XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 VSWING  swing 0  {csc_swing}
 RSWING  swing 0  1meg
 
-* Integrating state: reset and clamp open, input switch closed, biases held
-VRST    rst_s   0  0
+* Integrating state: reset and clamp open, input switch closed, biases held.
+* rst starts high, so that the first operating point is the reset state in
+* which the hold samples the level shifter.
+VRST    rst_s   0  {vdd}
 VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}
 VSEL    sel_s   0  {vdd}
@@ -51,28 +53,35 @@ VHFIX   hfix  0  0
 LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
+* The replica loop has a second, dead operating point, which a transient
+* leaves through the start-up aid and an operating point can fall into
+.nodeset v(xch.vrst)=1.1
+
 .control
 set num_threads=1
 save det xch.xlane.csc xch.xlane.xcsc.d1 xch.xlane.vbn_hold swing
 
 * ---- Reset operating point ----------------------------------------------------
 op
-set csc0 = "$&v(xch.xlane.csc)"
-set span = "$&v(swing)"
 let held = v(xch.xlane.vbn_hold)
 set held = "$&held"
+alter @ehold[gain] = 0
+alter @vhfix[dc] = $held
+alter @vrst[dc] = 0
+op
+set csc0 = "$&v(xch.xlane.csc)"
+set span = "$&v(swing)"
 ac lin 1 1k 1k
 let g = mag(v(xch.xlane.csc)/v(det))
 let m = mag(v(xch.xlane.xcsc.d1)/v(det))
 set gain0 = "$&g"
 set miller0 = "$&m"
-alter @ehold[gain] = 0
-alter @vhfix[dc] = $held
 
 * ---- Steps along the swing ----------------------------------------------------
 * Each step moves the node by an eighth of the swing over the gain at the
 * last point, so the steps follow the gain as it bends.
 set gain_swing = $gain0
+set gain_peak = $gain0
 set miller_max = $miller0
 set last_gain = $gain0
 set covered = 0
@@ -93,6 +102,9 @@ dowhile $covered < $span
   if g < $gain_swing
     set gain_swing = "$&g"
   end
+  if g > $gain_peak
+    set gain_peak = "$&g"
+  end
   if m > $miller_max
     set miller_max = "$&m"
   end
@@ -110,8 +122,10 @@ let swing_v = $span
 let gain = $gain0
 let miller = $miller_max
 let gain_swing = $gain_swing
+let gain_peak = $gain_peak
+let flatness_pct = (gain_peak - gain)/gain_peak*100
 let points = $points
 let miller_reset = $miller0
-print csc_reset_v swing_v gain miller miller_reset gain_swing points
+print csc_reset_v swing_v gain miller miller_reset gain_swing gain_peak flatness_pct points
 .endc
 .end

@@ -21,8 +21,10 @@ XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
 
-* Integrating phase: reset and clamp open, input switch closed
-VRST    rst_s   0  0
+* Integrating phase: reset and clamp open, input switch closed. rst starts
+* high for the reset operating point in which the hold samples the level
+* shifter.
+VRST    rst_s   0  {vdd}
 VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}
 VSEL    sel_s   0  {vdd}
@@ -40,16 +42,31 @@ CCOL    col   0  2p
 * bias have no DC path in this phase, so 1e12 H inductors tie them to the
 * levels that the preceding reset leaves. Above 1 Hz their impedance exceeds
 * 6e12 ohm, four decades above that of the 0.8 pF node, and an ideal inductor
-* adds no noise.
+* adds no noise. The held load bias is the level shifter's output in the reset
+* state, copied by EHOLD and then fixed.
 LDET    det   xch.vrst  1e12
 LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
-LHOLD   xch.xlane.csc  xch.xlane.vbn_hold  1e12
+LHOLD   hold  xch.xlane.vbn_hold  1e12
+EHOLD   hold  hfix  xch.xlane.csc 0  1
+VHFIX   hfix  0  0
 LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
+
+* The replica loop has a second, dead operating point, which a transient
+* leaves through the start-up aid and an operating point can fall into
+.nodeset v(xch.vrst)=1.1
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Reset state, then the hold is fixed at its sampled level
+op
+let held = v(xch.xlane.vbn_hold)
+set held = "$&held"
+alter @ehold[gain] = 0
+alter @vhfix[dc] = $held
+alter @vrst[dc] = 0
 
 * One point a summary, so the noise plot holds every device's own spectrum
 noise v(xch.xlane.cds) iph dec 50 1 10meg 1

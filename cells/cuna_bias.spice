@@ -12,17 +12,47 @@ XMN0  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=2  l=4  nf=1  ad=0.58  a
 XMN1  vbp   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=2  l=4  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ 2 uA into the PMOS reference
 XMP0  vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ PMOS reference diode, 2 uA
 
+* ------------------------------------------------------------------------------
+* Constant-gm reference
+* ------------------------------------------------------------------------------
+
+* Beta multiplier of M1's device at M1's length and current density. Its gm
+* follows 1/XRBM, and XRBM is the poly of RS and RG, so the CSC gain is held by
+* a ratio of resistors over corners. Every branch has a cascode from vcasp at
+* M2's density, so each drain sits where M2 holds M1's, and the copy into vbn
+* does not follow vdd or the cascode bias's resistor corner.
+XMG1  gma   gmp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.67   l=1  nf=1  ad=1.35  as=1.35  pd=9.9   ps=9.9 $ a fifteenth of M1, at M1's density
+XMG6  gmp   vcasp gma   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
+XMG2  gmc   gmp   gmr   gmr  sky130_fd_pr__pfet_01v8_lvt  w=18.68  l=1  nf=4  ad=3.1   as=3.8   pd=11.2  ps=14.4 $ four of XMG1, bulk on its source as M1's
+XMG5  gmn   vcasp gmc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
+XRBM  vdd   gmr   vss   sky130_fd_pr__res_high_po  w=0.35  l=69 $ 1.35 uA at tt; RG's width, so that it follows RG's corner
+XMG3  gmp   gmn   vss   vss  sky130_fd_pr__nfet_01v8      w=2      l=4  nf=1  ad=0.58  as=0.58  pd=4.6   ps=4.6 $ mirror
+XMG4  gmn   gmn   vss   vss  sky130_fd_pr__nfet_01v8      w=2      l=4  nf=1  ad=0.58  as=0.58  pd=4.6   ps=4.6 $ mirror diode
+
+* Start-up. kick is pulled up by a weak copy of the reference and held low by
+* XMK2 once the multiplier conducts, so XMK3 only draws gmp down from the
+* zero-current state.
+XMK1  kick  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1      l=16 nf=1  ad=0.29  as=0.29  pd=2.6   ps=2.6 $ weak pull-up from the iref mirror
+XMK2  kick  gmn   vss   vss  sky130_fd_pr__nfet_01v8      w=1      l=1  nf=1  ad=0.29  as=0.29  pd=2.6   ps=2.6 $ twice XMG4's strength, kick near vss in operation
+XMK3  gmp   kick  gmn   vss  sky130_fd_pr__nfet_01v8      w=1      l=1  nf=1  ad=0.29  as=0.29  pd=2.6   ps=2.6 $ off in operation, gate below its source
+
 * Load bias, shared line
-XMP1  vbn   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ 2 uA
+XMP1  vbc   gmp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.67   l=1  nf=1  ad=1.35  as=1.35  pd=9.9   ps=9.9 $ copy of XMG1
+XMP2  vbn   vcasp vbc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ copy of XMG6
 XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ a fifteenth of the load, whose replica runs at half its current
 XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=214 $ 15 times the load's degeneration
 
 * Cascode bias
-* The diode copies M2's current density under a 0.33 V drop, so M1's drain
-* sits that far below vdd at every corner, less its degeneration
+* The diode copies M2's current density under a drop of about 0.25 V, so
+* M1's drain sits that far below vdd, less its degeneration. The drop holds
+* over corners because it adds two parts: iref's copy across the poly rises
+* with the resistor corner, and the constant-gm copy across it rises with
+* temperature. Less drop puts M1 into triode at ss, more leaves the gain
+* rising along the swing at tt and ff.
 XRCS  vdd   vcs   vss  sky130_fd_pr__res_high_po  w=0.35  l=328 $ 300 kohm
-XMC   vcasp_raw vcasp_raw vcs vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ M2's density at 1 uA
-XMN3  vcasp_raw iref vss vss sky130_fd_pr__nfet_01v8 w=1  l=4  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ 1 uA
+XMC   vcasp_raw vcasp_raw vcs vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ M2's density at 0.81 uA
+XMN3  vcasp_raw iref vss vss sky130_fd_pr__nfet_01v8 w=0.53  l=4  nf=1  ad=0.15  as=0.15  pd=2.1  ps=2.1 $ 0.53 uA from iref
+XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12  as=0.12  pd=1.8  ps=1.8 $ 0.28 uA from the constant-gm reference
 
 * ------------------------------------------------------------------------------
 * Reset level and clamp references
@@ -49,8 +79,8 @@ XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.
 XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8_lvt  w=30  l=1  nf=4  ad=3.9  as=4.8  pd=32   ps=40 $ half of M3
 XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
 XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
-XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=700 $ twice the CSC's poly load
-XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=700
+XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=520 $ twice the CSC's poly load
+XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=520
 
 * Error amplifier: both inputs shifted up by PMOS followers into an NMOS
 * pair, so the output reaches the 1.0 to 1.7 V that vrst needs over corners

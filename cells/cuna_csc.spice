@@ -12,14 +12,15 @@ XRS  vdd  s1     vdd  sky130_fd_pr__res_high_po  w=5.73  l=40 $ wide, because it
 XM2  out  vcasp  d1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=80  l=1  nf=8  ad=11.6  as=13.1  pd=84  ps=95 $ wide for a low knee, so the Miller gain stays low at the top of the swing at ss
 
 * Load
-XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7   as=8.7   pd=64  ps=72 $ low threshold and wide, so the load, diode-connected during reset, sets the output near 0.72 V
+XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7   as=8.7   pd=64  ps=72 $ low threshold and wide, so the load, diode-connected during reset, sets the output near 0.65 V before the shift
 * Degeneration of the load. About 0.2 V across 6.7 kohm replaces most of the
 * load's current noise, 1/f included, by the resistor's, which is about a
 * third of it.
 XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=59
-* Poly load in parallel with M3, which sets the gain near 60 at tt, 50 at
-* ff_85C_1v90 and 70 at ss_n40C_1v70
-XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=700
+* Poly load in parallel with M3. With the constant-gm current it sets the
+* gain near 40 at every corner, and its length also sets the output time
+* constant that Settle must cover.
+XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=520
 
 * Output clamp, active while shr is high
 XMS  out  shr_n  cl   vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.15 nf=2  ad=1.2   as=2.3   pd=9.2  ps=18 $ switch, off through the CDS interval

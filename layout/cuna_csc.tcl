@@ -6,7 +6,7 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Transistors as finger width, length and fingers. XRD and XRG are snakes,
-# whose legs are set so that Magic extracts the schematic's 59 and 700 um,
+# whose legs are set so that Magic extracts the schematic's 59 and 520 um,
 # because it counts each bend shorter than drawn.
 
 set input_w         8.75
@@ -28,7 +28,7 @@ set clamp_nf        8
 set source_res_l    40
 set drain_res_leg   16.115
 set drain_res_legs  4
-set poly_load_leg   23.35
+set poly_load_leg   17.35
 set poly_load_legs  30
 
 # ------------------------------------------------------------------------------
