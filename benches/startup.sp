@@ -54,7 +54,7 @@ CCOL    col   0  2p
 
 .control
 set num_threads=1
-save vdd xch.vrst xch.xbias.x xch.xbias.vref0 xch.xbias.g
+save vdd xch.vrst xch.xbias.x xch.xbias.vref0 xch.xbias.g xch.xbias.gmr
 
 * ---- Ramps --------------------------------------------------------------------
 * Each run lasts 60 us past the 90% point, and the final level is the mean
@@ -77,19 +77,25 @@ foreach k 0 1
   meas tran vfinal avg v(xch.vrst) from=$tavg to=$tend
   meas tran xfinal avg v(xch.xbias.x) from=$tavg to=$tend
   meas tran rfinal avg v(xch.xbias.vref0) from=$tavg to=$tend
+  meas tran vgmr avg v(xch.xbias.gmr) from=$tavg to=$tend
   let outside = abs(v(xch.vrst) - vfinal) gt 5m
   let tlast = vecmax(outside*time)
   let settle = (tlast - t90)*1e6
   let offset = (xfinal - rfinal)*1e3
 
-  * A run that ends away from the working point has not settled
-  let bad = (abs(offset) gt 5) + (vfinal lt 0.7) + (vfinal gt 1.6)
+  * A run that ends away from the working point has not settled. The
+  * constant-gm reference carries its current with some 50 mV across XRBM,
+  * and a reference left in its zero-current state would not be seen at
+  * vrst, so its drop is checked too.
+  let drop = (vsupply - vgmr)*1e3
+  let bad = (abs(offset) gt 5) + (vfinal lt 0.7) + (vfinal gt 1.6) + (drop lt 20)
   if bad > 0
     let settle = 999
   end
   set settle_$k = "$&settle"
   set vfinal_$k = "$&vfinal"
   set offset_$k = "$&offset"
+  set drop_$k = "$&drop"
 end
 
 * ---- Figures ------------------------------------------------------------------
@@ -100,12 +106,15 @@ let vrst_fast_v     = $vfinal_0
 let vrst_slow_v     = $vfinal_1
 let x_offset_fast_mv = $offset_0
 let x_offset_slow_mv = $offset_1
+let reference_drop_fast_mv = $drop_0
+let reference_drop_slow_mv = $drop_1
 let settle_us = settle_fast_us
 if settle_slow_us > settle_us
   let settle_us = settle_slow_us
 end
 
 print vrst_fast_v vrst_slow_v x_offset_fast_mv x_offset_slow_mv
+print reference_drop_fast_mv reference_drop_slow_mv
 print settle_fast_us settle_slow_us settle_us
 .endc
 
