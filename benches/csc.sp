@@ -25,7 +25,7 @@ RSWING  swing 0  1meg
 
 * Integrating state: reset and clamp open, input switch closed, biases held.
 * rst starts high, so that the first operating point is the reset state in
-* which the hold samples the level shifter.
+* which the hold samples the load.
 VRST    rst_s   0  {vdd}
 VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}

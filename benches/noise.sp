@@ -22,8 +22,7 @@ VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
 
 * Integrating phase: reset and clamp open, input switch closed. rst starts
-* high for the reset operating point in which the hold samples the level
-* shifter.
+* high for the reset operating point in which the hold samples the load.
 VRST    rst_s   0  {vdd}
 VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}
@@ -42,8 +41,8 @@ CCOL    col   0  2p
 * bias have no DC path in this phase, so 1e12 H inductors tie them to the
 * levels that the preceding reset leaves. Above 1 Hz their impedance exceeds
 * 6e12 ohm, four decades above that of the 0.8 pF node, and an ideal inductor
-* adds no noise. The held load bias is the level shifter's output in the reset
-* state, copied by EHOLD and then fixed.
+* adds no noise. The held load bias is the CSC output in the reset state,
+* copied by EHOLD and then fixed.
 LDET    det   xch.vrst  1e12
 LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
 LHOLD   hold  xch.xlane.vbn_hold  1e12

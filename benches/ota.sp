@@ -40,7 +40,6 @@ XIFST1  fast   0 0 vdd vdd fast_n  sky130_fd_sc_hd__inv_1
 XIFST2  fast_n 0 0 vdd vdd fast_b  sky130_fd_sc_hd__inv_1
 
 XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_bias
-XSHIFT  csc rst_b vbota vdd 0                                                cuna_shift
 XHOLD   csc vbn_hold rst_b rst_n vdd 0                                          cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd 0                                      cuna_hold
 XHOLDM  vcm vcm_hold rst_b rst_n vdd 0                                          cuna_hold

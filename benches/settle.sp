@@ -95,5 +95,11 @@ let settle_share = (vdark - vsettle)/(vdark - vfull)
 let residue_e = abs(settle_share)*ktc_e
 let packet_step_mv = (vdark - vfull)*1e3
 print packet_step_mv settle_share cnode_ff ktc_e residue_e dark_e_per_cycle
+
+* Figures for the datasheet
+echo "cnode_ff = $&cnode_ff" > settle_levels.txt
+echo "ktc_e = $&ktc_e" >> settle_levels.txt
+echo "residue_e = $&residue_e" >> settle_levels.txt
+echo "dark_e_per_cycle = $&dark_e_per_cycle" >> settle_levels.txt
 .endc
 .end

@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 
 .include cuna_hold.spice
-.include cuna_shift.spice
 .include cuna_reset.spice
 .include cuna_csc.spice
 .include cuna_cds.spice
@@ -28,7 +27,6 @@ XISEL2  sel_n  vss vss vdd vdd sel_b   sky130_fd_sc_hd__inv_1
 * Signal path
 * ------------------------------------------------------------------------------
 
-XSHIFT  csc rst_b vbota vdd vss                                        cuna_shift
 XHOLD   csc vbn_hold rst_b rst_n vdd vss                                cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hold
 XHOLDM  vcm vcm_hold rst_b rst_n vdd vss                                cuna_hold

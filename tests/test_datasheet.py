@@ -137,3 +137,101 @@ def test_drawn_cells_make_a_schematic_run_mixed(run, tmp_path):
     table = electrical_table(list(rows.values()))
     assert "| spread | ≤ 2 | 1.5 (3 samples) | · | · | % | mixed | met |" in table
     assert "| gain | ≥ 20 | 40 | 50 | 30 | V/V | extracted | met |" in table
+
+
+# ---------------------------------------------------------------------------
+# Noise split and full scale
+# ---------------------------------------------------------------------------
+
+RANGE_CASE = CASE.parent / "datasheet_range"
+
+
+@pytest.fixture
+def range_run(tmp_path):
+    shutil.copytree(RANGE_CASE, tmp_path / "run")
+    return tmp_path / "run"
+
+
+def ranges_by_corner(folder):
+    from tools.datasheet import corner_ranges
+    return {entry.corner: entry
+            for entry in corner_ranges(folder / "spec", folder / "frame.spice")}
+
+
+def test_noise_is_split_into_channel_and_detector(range_run):
+    ranges = ranges_by_corner(range_run)
+    assert ranges["tt_27C_1v80"].channel_e == pytest.approx(80.0)
+    assert ranges["tt_27C_1v80"].detector_e == pytest.approx(60.0)
+    assert ranges["ss_n40C_1v70"].channel_e == pytest.approx(40.0)
+    assert ranges["ff_85C_1v90"].residue_e == pytest.approx(2.0)
+
+
+def test_full_scale_figures_of_each_corner(range_run):
+    ranges = ranges_by_corner(range_run)
+    tt = ranges["tt_27C_1v80"]
+    assert tt.step_v == pytest.approx(36000 * 0.90 / 54000)
+    assert tt.longest_tint == 180
+    assert tt.dynamic_range == pytest.approx(360.0)
+    assert tt.range_short_e == pytest.approx(50000.0)
+    assert tt.range_long_e == pytest.approx(54000.0)
+    # Dark charge at the cold corner is below zero, so the sequencer's
+    # longest tint is the limit; at ff the range caps it above 255
+    assert ranges["ss_n40C_1v70"].longest_tint == 255
+    assert ranges["ff_85C_1v90"].longest_tint == 255
+
+
+def test_range_tables_name_every_corner(range_run):
+    from tools.datasheet import noise_table, range_table
+    ranges = list(ranges_by_corner(range_run).values())
+    assert "| tt_27C_1v80 | 100.0 | 80.0 | 60.0 | 3.0 |" in noise_table(ranges)
+    assert "| tt_27C_1v80 | 50,000 | 54,000 | 0.600 | 100.0 | 180 | 360 |" in range_table(ranges)
+
+
+def test_detector_larger_than_the_row_fails(range_run):
+    shares = range_run / "spec" / "noise" / "tt_27C_1v80" / "noise_shares.txt"
+    shares.write_text(shares.read_text().replace("60.000", "160.000"))
+    with pytest.raises(InputError, match="does not fit"):
+        ranges_by_corner(range_run)
+
+
+@pytest.mark.parametrize("name", [
+    "noise/ss_n40C_1v70/noise_shares.txt",
+    "noise/ss_n40C_1v70/post.log",
+    "settle/ff_85C_1v90/settle_levels.txt",
+    "ramp/tt_27C_1v80/post.log",
+    "ramp/tt_27C_1v80_rated_tint_4/post.log",
+])
+def test_missing_bench_files_fail(range_run, name):
+    path = range_run / "spec" / name
+    if path.name == "post.log" and path.parent.name.endswith("rated_tint_4"):
+        import shutil as tree
+        tree.rmtree(path.parent)
+    else:
+        path.unlink()
+    with pytest.raises(InputError):
+        ranges_by_corner(range_run)
+
+
+def test_garbled_bench_files_fail(range_run):
+    levels = range_run / "spec" / "settle" / "tt_27C_1v80" / "settle_levels.txt"
+    levels.write_text(levels.read_text().replace("residue_e = 3.0", "residue_e = three"))
+    with pytest.raises(InputError):
+        ranges_by_corner(range_run)
+    shares = range_run / "spec" / "noise" / "ff_85C_1v90" / "noise_shares.txt"
+    shares.write_text(shares.read_text().replace("xdleak", "xdleak x"))
+    with pytest.raises(InputError):
+        ranges_by_corner(range_run)
+
+
+def test_range_case_matches_its_generator(tmp_path):
+    import subprocess
+    import sys
+    copy = tmp_path / "cases"
+    copy.mkdir()
+    shutil.copy(CASE.parent / "make_datasheet_range_cases.py", copy)
+    subprocess.run([sys.executable, str(copy / "make_datasheet_range_cases.py")],
+                   check=True, timeout=60)
+    for path in sorted(RANGE_CASE.rglob("*")):
+        if path.is_file():
+            relative = path.relative_to(RANGE_CASE)
+            assert (copy / "datasheet_range" / relative).read_bytes() == path.read_bytes()

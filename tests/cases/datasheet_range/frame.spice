@@ -1,0 +1,2 @@
+* frame.spice  Synthetic full scale
+.param qfs_e          = 36000

@@ -125,11 +125,17 @@ frame within 2%. Three attempts are recorded.
 | 2 | Full scale defined once (36,000 e-), degenerated load, clamp 0.4 V above the reset level | 13.3% (tt_27C_1v80) |
 | 3 | Load diode-connected onto its hold during reset, clamp 0.3 V above the replica target, reset injection dummy | 22.1% (ss_n40C_1v70), 2.5% at tt, 0.7% at ff |
 
-The cause is the range. The 3 settle cycles integrate 3/4 of full scale
-before the clamp opens at tint = 4, and the conversion gain at ss is 1.5
+The cause was the range. The 3 settle cycles integrate 3/4 of full scale
+before the clamp opens at tint = 4, and the conversion gain at ss was 1.5
 times that at ff, where full scale is defined, so full-scale charge at ss
-runs past the top of the CSC range. A lower conversion-gain spread over the
-corners or fewer settle cycles would be needed. The row stays open.
+ran past the top of the CSC range.
+
+A fourth attempt met the row. The CSC current follows a constant-gm
+reference, the cascode drop is held over corners, the poly load is shorter
+and a gated current shifts the reset level down. The CSC gain at the reset
+point now lies between 36 and 43 at the three corners, and the worst ratio
+error is 0.59% (ss_n40C_1v70) in `signoff sim signoff/cuna.toml short` at
+commit 7d29197, with the reset switch, CSC and CDS extracted.
 
 ## 18 Replica loop margin and start-up
 
@@ -215,3 +221,39 @@ holds come within 1 mV of their lines in 26 to 30 us at tt and ff, and in
 108 us at ss_n40C_1v70, where the held cascode bias is still 0.94 mV short
 at the end of the first Reset. The phase counter is 8 bits wide, so the
 sequencer now refuses a start-up or Read longer than 255 cycles.
+
+## 24 Input device in triode with a constant-gm current
+
+A first constant-gm reference set the CSC current near 30 uA at tt, as
+before. Its current rises with a low resistor corner and with temperature,
+so at ff_85C_1v90 it reached 40 to 45 uA, the larger drop across RS and
+M2's larger gate-source voltage left M1 with about 0.15 V against a Vdsat
+near 0.2 V, and the gain fell to 24 to 28. The reference now gives 21 uA at
+tt, 16 uA at ss and 28 uA at ff.
+
+## 25 Gain rising along the swing with a tracking cascode drop
+
+The cascode bias was first fed from the constant-gm reference alone, so its
+drop across the poly followed temperature (0.25 V at ss to 0.36 V at ff).
+At ff the extra drop left the CSC gain rising by 7% along the swing, and
+the ratio error at tint = 4 was 2.5%. A drop of 0.21 V put M1 in triode at
+ss instead (3.2%). The cascode bias now adds a copy of iref, whose drop
+follows the resistor corner, to a smaller constant-gm copy, so the drop
+stays near 0.25 V. The ratio error is then 0.3 to 0.6% at the three
+corners.
+
+## 26 Noise of the reset level shift
+
+The first level shift between the CSC output and the load's hold kept its
+two 0.5 uA sources on the CSC output through the CDS interval. Their
+current noise added 20 and 15 e- at ff_85C_1v90 and the noise row read
+89.3 e-. The shift is now a single current that flows only while rst is
+high and is cut off two gates after the hold opens, so nothing of it is
+on the CSC output when the CDS stage samples.
+
+## 27 Operating points in the replica's dead state
+
+With the new bias, the operating point of the noise and csc benches at tt
+fell into the replica loop's second, dead state (vrst near 0.17 V), which
+a transient leaves through the start-up aid. Both benches now give ngspice
+a starting guess for vrst (.nodeset), which moves no working level.
