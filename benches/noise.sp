@@ -21,9 +21,16 @@ XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
 
-* Integrating phase: reset and clamp open, input switch closed. rst starts
-* high for the reset operating point in which the hold samples the load.
-VRST    rst_s   0  {vdd}
+* A second ramp of the same current, on only in the second transient. The
+* conversion is taken from the difference of the two runs, because a current
+* that the DC paths below do not carry, such as a leakage that the extracted
+* node takes in the transient alone, is then the same in both and cancels.
+VXON    xon   0  0
+RXON    xon   0  1meg
+BIPH2   det   0  i = v(xon)*v(iramp)*u(time - 1u)
+
+* Integrating phase: reset and clamp open, input switch closed
+VRST    rst_s   0  0
 VSHR    shr_s   0  0
 VSHS    shs_s   0  {vdd}
 VSEL    sel_s   0  {vdd}
@@ -41,13 +48,10 @@ CCOL    col   0  2p
 * bias have no DC path in this phase, so 1e12 H inductors tie them to the
 * levels that the preceding reset leaves. Above 1 Hz their impedance exceeds
 * 6e12 ohm, four decades above that of the 0.8 pF node, and an ideal inductor
-* adds no noise. The held load bias is the CSC output in the reset state,
-* copied by EHOLD and then fixed.
+* adds no noise.
 LDET    det   xch.vrst  1e12
 LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
-LHOLD   hold  xch.xlane.vbn_hold  1e12
-EHOLD   hold  hfix  xch.xlane.csc 0  1
-VHFIX   hfix  0  0
+LHOLD   xch.xlane.csc  xch.xlane.vbn_hold  1e12
 LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
@@ -58,14 +62,6 @@ LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 .control
 set wr_singlescale
 set wr_vecnames
-
-* Reset state, then the hold is fixed at its sampled level
-op
-let held = v(xch.xlane.vbn_hold)
-set held = "$&held"
-alter @ehold[gain] = 0
-alter @vhfix[dc] = $held
-alter @vrst[dc] = 0
 
 * One point a summary, so the noise plot holds every device's own spectrum
 noise v(xch.xlane.cds) iph dec 50 1 10meg 1
@@ -79,8 +75,17 @@ let v_csc = v(xch.xlane.csc)
 let v_out = v(xch.xlane.cds)
 wrdata noise_ramp.txt v_node v_csc v_out
 
+alter @vxon[dc] = 1
+tran 20n 22u
+let v_node = v(det)
+let v_csc = v(xch.xlane.csc)
+let v_out = v(xch.xlane.cds)
+wrdata noise_ramp_double.txt v_node v_csc v_out
 let photocurrent = v(iramp)[0]
+let photocurrent_double = 2*photocurrent
+
 echo "photocurrent_a = $&photocurrent" > noise_params.txt
+echo "photocurrent_double_a = $&photocurrent_double" >> noise_params.txt
 echo "ramp_t0_s = 2e-6" >> noise_params.txt
 echo "ramp_t1_s = 21e-6" >> noise_params.txt
 echo "cds_t_s = 20e-6" >> noise_params.txt

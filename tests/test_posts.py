@@ -190,6 +190,10 @@ def replace_line(number, text):
 NOISE_FAULTS = {
     "missing psd":       ("noise_psd.txt", None),
     "missing ramp":      ("noise_ramp.txt", None),
+    "missing double ramp": ("noise_ramp_double.txt", None),
+    "ramps swapped":     ("noise_params.txt",
+                          lambda text: text.replace("photocurrent_double_a = 1e-09",
+                                                    "photocurrent_double_a = 2.5e-10")),
     "missing params":    ("noise_params.txt", None),
     "empty psd":         ("noise_psd.txt", lambda text: ""),
     "missing column":    ("noise_ramp.txt",

@@ -11,8 +11,9 @@ from tools.noise_shares import check_sum, device_shares, write_table
 from tools.ramp import node_capacitance, slope_fit
 from tools.readers import post_main, read_values, read_wrdata
 
-PARAMETERS = ("photocurrent_a", "ramp_t0_s", "ramp_t1_s", "cds_t_s",
-              "f1_hz", "f2_hz", "c_cds_f", "temp_c")
+PARAMETERS = ("photocurrent_a", "photocurrent_double_a", "ramp_t0_s",
+              "ramp_t1_s", "cds_t_s", "f1_hz", "f2_hz", "c_cds_f", "temp_c")
+RAMPS      = ("noise_ramp.txt", "noise_ramp_double.txt")
 
 # The node falls, the CSC output rises and the CDS output falls
 NODE_SIGN = -1
@@ -29,6 +30,13 @@ def _slope(time, values, t0, t1, name, expected_sign):
     return slope
 
 
+def _check_step(name, slope, expected_sign):
+    if slope == 0.0 or (slope > 0) != (expected_sign > 0):
+        direction = "fall" if expected_sign < 0 else "rise"
+        raise ValueError(f"{name} slope grows by {slope:.6g} V/s with the "
+                         f"second ramp, but it should {direction} faster")
+
+
 def measure(folder):
     folder = Path(folder)
     table = folder / "noise_shares.txt"
@@ -36,17 +44,28 @@ def measure(folder):
     params = read_values(folder / "noise_params.txt", PARAMETERS)
     spectrum = read_wrdata(folder / "noise_psd.txt",
                            ("frequency", "onoise_spectrum"))
-    ramp = read_wrdata(folder / "noise_ramp.txt",
-                       ("time", "v_node", "v_csc", "v_out"))
+    ramps = [read_wrdata(folder / name, ("time", "v_node", "v_csc", "v_out"))
+             for name in RAMPS]
 
-    # ramp slopes
-    current = params["photocurrent_a"]
+    # Slopes of both ramps. Their differences belong to the extra
+    # photocurrent alone, so a current that flows in both cancels.
     t0 = params["ramp_t0_s"]
     t1 = params["ramp_t1_s"]
-    time = ramp["time"]
-    node_slope = _slope(time, ramp["v_node"], t0, t1, "v_node", NODE_SIGN)
-    csc_slope = _slope(time, ramp["v_csc"], t0, t1, "v_csc", CSC_SIGN)
-    out_slope = _slope(time, ramp["v_out"], t0, t1, "v_out", OUT_SIGN)
+    slopes = []
+    for ramp in ramps:
+        time = ramp["time"]
+        slopes.append((_slope(time, ramp["v_node"], t0, t1, "v_node", NODE_SIGN),
+                       _slope(time, ramp["v_csc"], t0, t1, "v_csc", CSC_SIGN),
+                       _slope(time, ramp["v_out"], t0, t1, "v_out", OUT_SIGN)))
+    node_slope, csc_slope, out_slope = (double - single for single, double
+                                        in zip(*slopes))
+    current = params["photocurrent_double_a"] - params["photocurrent_a"]
+    if current <= 0.0:
+        raise ValueError(f"the second ramp's photocurrent is not larger "
+                         f"({params['photocurrent_double_a']:.6g} A)")
+    _check_step("v_node", node_slope, NODE_SIGN)
+    _check_step("v_csc", csc_slope, CSC_SIGN)
+    _check_step("v_out", out_slope, OUT_SIGN)
 
     # gains and node capacitance
     duration = t1 - t0

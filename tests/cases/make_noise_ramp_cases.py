@@ -20,6 +20,7 @@ HERE = Path(__file__).resolve().parent
 
 PHOTOCURRENT = 0.5e-9       # A
 DARK_CURRENT = 0.05e-9      # A, ramp bench only
+STRAY        = 0.15e-9      # A, in both noise ramps, which must cancel
 CNODE        = 0.95e-12     # F
 CSC_GAIN     = 40.0         # V/V, inverting
 CDS_GAIN     = 2.0          # V/V, inverting
@@ -77,9 +78,9 @@ def fresh_folder(name):
 # Noise bench case
 # ---------------------------------------------------------------------------
 
-def node_ramp(time, t0):
+def node_ramp(time, t0, current=PHOTOCURRENT):
     elapsed = np.clip(time - t0, 0.0, None)
-    return V_RESET - PHOTOCURRENT / CNODE * elapsed
+    return V_RESET - current / CNODE * elapsed
 
 
 def make_noise(folder):
@@ -89,15 +90,18 @@ def make_noise(folder):
                  {"frequency": frequency, "onoise_spectrum": onoise})
 
     time = np.linspace(0.0, 30e-6, 1501)
-    v_node = node_ramp(time, NOISE_T0)
-    v_csc = V_CSC0 - CSC_GAIN * (v_node - V_RESET)
-    v_out = V_CM - CDS_GAIN * (v_csc - V_CSC0)
-    write_wrdata(folder / "noise_ramp.txt",
-                 {"time": time, "v_node": v_node, "v_csc": v_csc,
-                  "v_out": v_out})
+    for name, current in (("noise_ramp.txt", PHOTOCURRENT + STRAY),
+                          ("noise_ramp_double.txt", 2 * PHOTOCURRENT + STRAY)):
+        v_node = node_ramp(time, NOISE_T0, current)
+        v_csc = V_CSC0 - CSC_GAIN * (v_node - V_RESET)
+        v_out = V_CM - CDS_GAIN * (v_csc - V_CSC0)
+        write_wrdata(folder / name,
+                     {"time": time, "v_node": v_node, "v_csc": v_csc,
+                      "v_out": v_out})
 
     write_values(folder / "noise_params.txt", {
         "photocurrent_a": PHOTOCURRENT,
+        "photocurrent_double_a": 2 * PHOTOCURRENT,
         "ramp_t0_s":      NOISE_T0,
         "ramp_t1_s":      NOISE_T1,
         "cds_t_s":        CDS_T,

@@ -108,15 +108,18 @@ def write_case(folder, devices):
 
     time = np.linspace(0.0, 22e-6, 23)
     elapsed = np.clip(time - 1e-6, 0.0, None)
-    v_node = V_RESET - PHOTOCURRENT / CNODE * elapsed
-    v_csc = V_CSC0 - CSC_GAIN * (v_node - V_RESET)
-    v_out = V_CM - CDS_GAIN * (v_csc - V_CSC0)
-    write_table(folder / "noise_ramp.txt",
-                ["time", "v_node", "v_csc", "v_out"],
-                [time, v_node, v_csc, v_out])
+    for name, current in (("noise_ramp.txt", PHOTOCURRENT),
+                          ("noise_ramp_double.txt", 2 * PHOTOCURRENT)):
+        v_node = V_RESET - current / CNODE * elapsed
+        v_csc = V_CSC0 - CSC_GAIN * (v_node - V_RESET)
+        v_out = V_CM - CDS_GAIN * (v_csc - V_CSC0)
+        write_table(folder / name,
+                    ["time", "v_node", "v_csc", "v_out"],
+                    [time, v_node, v_csc, v_out])
 
     with open(folder / "noise_params.txt", "w") as stream:
         for name, value in (("photocurrent_a", PHOTOCURRENT),
+                            ("photocurrent_double_a", 2 * PHOTOCURRENT),
                             ("ramp_t0_s",      RAMP_T0),
                             ("ramp_t1_s",      RAMP_T1),
                             ("cds_t_s",        CDS_T),

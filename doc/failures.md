@@ -131,11 +131,11 @@ times that at ff, where full scale is defined, so full-scale charge at ss
 ran past the top of the CSC range.
 
 A fourth attempt met the row. The CSC current follows a constant-gm
-reference, the cascode drop is held over corners, the poly load is shorter
-and a gated current shifts the reset level down. The CSC gain at the reset
-point now lies between 36 and 43 at the three corners, and the worst ratio
-error is 0.59% (ss_n40C_1v70) in `signoff sim signoff/cuna.toml short` at
-commit 7d29197, with the reset switch, CSC and CDS extracted.
+reference, the cascode drop is held over corners and the poly load is
+shorter. The CSC gain at the reset point now lies between 36.9 and 41.6 at
+the three corners, and the worst ratio error is 0.68% (ss_n40C_1v70) in
+`signoff sim signoff/cuna.toml short` at commit b235868, with the reset
+switch, CSC and CDS extracted.
 
 ## 18 Replica loop margin and start-up
 
@@ -239,7 +239,7 @@ At ff the extra drop left the CSC gain rising by 7% along the swing, and
 the ratio error at tint = 4 was 2.5%. A drop of 0.21 V put M1 in triode at
 ss instead (3.2%). The cascode bias now adds a copy of iref, whose drop
 follows the resistor corner, to a smaller constant-gm copy, so the drop
-stays near 0.25 V. The ratio error is then 0.3 to 0.6% at the three
+stays near 0.25 V. The ratio error is then 0.7% or less at the three
 corners.
 
 ## 26 Noise of the reset level shift
@@ -257,3 +257,13 @@ With the new bias, the operating point of the noise and csc benches at tt
 fell into the replica loop's second, dead state (vrst near 0.17 V), which
 a transient leaves through the start-up aid. Both benches now give ngspice
 a starting guess for vrst (.nodeset), which moves no working level.
+
+## 28 Reset-level shift at high resistors
+
+The gated shift current came from the OTA tail line, a copy of iref, and
+lowered the CSC output by that current times the output resistance, which
+the poly load sets. At ff_85C_1v90 with high resistors the shift was
+therefore largest, the reset level fell to 0.53 V, and the ramp read a
+swing of 0.13 to 0.21 V (from `make crossings`). Without the shift the same
+crossing reads 0.88 V, and the three corners still convert full scale at
+tint = 4 (47,000 e- or more), so the shift was removed.
