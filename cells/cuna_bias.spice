@@ -40,7 +40,7 @@ XMK3  gmp   kick  gmn   vss  sky130_fd_pr__nfet_01v8      w=1      l=1  nf=1  ad
 XMP1  vbc   gmp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.67   l=1  nf=1  ad=1.35  as=1.35  pd=9.9   ps=9.9 $ copy of XMG1
 XMP2  vbn   vcasp vbc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ copy of XMG6
 XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ a fifteenth of the load, whose replica runs at half its current
-XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=214 $ 15 times the load's degeneration
+XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=267.5 $ 15 times the load's degeneration
 
 * Cascode bias
 * The diode copies M2's current density under a drop of about 0.25 V, so
@@ -77,10 +77,10 @@ XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
 XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
 XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8  as=8.7  pd=42   ps=63 $ half of M2
 XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8_lvt  w=30  l=1  nf=4  ad=3.9  as=4.8  pd=32   ps=40 $ half of M3
-XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
-XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=59
-XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=520 $ twice the CSC's poly load
-XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=520
+XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
+XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
+XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=470 $ twice the CSC's poly load
+XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=470
 
 * Error amplifier: both inputs shifted up by PMOS followers into an NMOS
 * pair, so the output reaches the 1.0 to 1.7 V that vrst needs over corners

@@ -16,11 +16,11 @@ XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7 
 * Degeneration of the load. About 0.2 V across 6.7 kohm replaces most of the
 * load's current noise, 1/f included, by the resistor's, which is about a
 * third of it.
-XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=59
+XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
 * Poly load in parallel with M3. With the constant-gm current it sets the
 * gain near 40 at every corner, and its length also sets the output time
 * constant that Settle must cover.
-XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=520
+XRG  out  vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=470
 
 * Output clamp, active while shr is high
 XMS  out  shr_n  cl   vdd  sky130_fd_pr__pfet_01v8      w=8   l=0.15 nf=2  ad=1.2   as=2.3   pd=9.2  ps=18 $ switch, off through the CDS interval

@@ -6,7 +6,7 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Transistors as finger width, length and fingers. XRD and XRG are snakes,
-# whose legs are set so that Magic extracts the schematic's 59 and 520 um,
+# whose legs are set so that Magic extracts about the schematic's 73.75 and 470 um,
 # because it counts each bend shorter than drawn.
 
 set input_w         8.75
@@ -26,9 +26,9 @@ set clamp_l         0.5
 set clamp_nf        8
 
 set source_res_l    40
-set drain_res_leg   16.115
+set drain_res_leg   19.86
 set drain_res_legs  4
-set poly_load_leg   17.35
+set poly_load_leg   15.68
 set poly_load_legs  30
 
 # ------------------------------------------------------------------------------
