@@ -267,3 +267,29 @@ therefore largest, the reset level fell to 0.53 V, and the ramp read a
 swing of 0.13 to 0.21 V (from `make crossings`). Without the shift the same
 crossing reads 0.88 V, and the three corners still convert full scale at
 tint = 4 (47,000 e- or more), so the shift was removed.
+
+## 29 Noise conversion read from a single ramp
+
+The noise bench took the conversion gain from one ramp of a quarter of full
+scale, with the integration node tied to vrst at DC by a large inductor
+that carries its leakage. On the extracted channel at ff_85C_1v90 the node
+took a further 14 pA in the transient that the operating point does not
+show, so the node fell 19% faster than its photocurrent alone would make
+it fall. The conversion then read 18.5 uV/e- against 16.8 on the schematic,
+and the noise row read 74.8 e- against 88.7 e-. A ramp at twice the current
+moved the node capacitance from 630 to 686 fF, which showed a fixed extra
+current and not a wrong capacitance. The bench now runs the ramp at one and
+two times its current and takes the node capacitance, the gains and the
+conversion from the difference of the two runs, in which such a current
+cancels. The extracted and schematic figures at ff then agree within 1%.
+
+## 30 Noise margin at the fast corner
+
+With the conversion measured correctly, the noise row at ff_85C_1v90 read
+89.4 e-, inside the 90 e- margin by 0.6%. The largest shares there that the
+channel sets are M1 (44 e-) and the load degeneration XRD (39 e-). A
+constant-gm current 15% higher cut only 1 e- and narrowed the range at
+tint = 4, and a degeneration 1.5 times longer cut 7.5 e- but raised the
+reset level by 0.07 V, which took the range at tint = 4 at ss to 34,700 e-
+and the ratio error at ss to 2.6%. A degeneration 1.25 times longer with a
+poly load of 470 um gives 86.9 e- with a range of 43,900 e- at ss.
