@@ -12,10 +12,11 @@ XRS  vdd  s1     vdd  sky130_fd_pr__res_high_po  w=5.73  l=40 $ wide, because it
 XM2  out  vcasp  d1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=80  l=1  nf=8  ad=11.6  as=13.1  pd=84  ps=95 $ wide for a low knee, so the Miller gain stays low at the top of the swing at ss
 
 * Load
-XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7   as=8.7   pd=64  ps=72 $ low threshold and wide, so the load, diode-connected during reset, sets the output near 0.65 V
-* Degeneration of the load. About 0.2 V across 6.7 kohm replaces most of the
-* load's current noise, 1/f included, by the resistor's, which is about a
-* third of it.
+XM3  out  vbn    s3   vss  sky130_fd_pr__nfet_01v8_lvt  w=60  l=1  nf=8  ad=7.7   as=8.7   pd=64  ps=72 $ low threshold and wide, so the load, diode-connected during reset, sets the output near 0.7 V
+* Degeneration of the load. About 0.17 V across 8.4 kohm replaces most of
+* the load's current noise, 1/f included, by the resistor's, which is about
+* a third of it. It is longer than the headroom alone asks for, because its
+* share of the read noise at ff_85C_1v90 is second only to M1's.
 XRD  s3   vss    vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
 * Poly load in parallel with M3. With the constant-gm current it sets the
 * gain near 40 at every corner, and its length also sets the output time

@@ -3,7 +3,7 @@
 CUNA is a low-noise integrating readout channel for an infrared focal plane,
 designed at transistor level on the SKY130 PDK. The detector integrates its
 photocurrent on the gate of a PMOS common-source cascode (CSC) amplifier,
-whose gain of 43 to 61 divides the noise of everything after it. A switched-
+whose gain of about 40 divides the noise of everything after it. A switched-
 capacitor CDS stage with a gain of two removes the reset level, and a native
 source follower drives a 2 pF column. A SystemVerilog sequencer runs the
 frame. The channel works from 1.7 to 1.9 V and from -40 to 85 C.
@@ -29,7 +29,7 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_reset    | cells/cuna_reset.spice   | Low-threshold PMOS reset switch with a charge-injection dummy   |
 | cuna_csc      | cells/cuna_csc.spice     | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, clamp |
 | cuna_hold     | cells/cuna_hold.spice    | Per-channel sample-and-hold of the load gate, the cascode bias and vcm |
-| cuna_bias     | cells/cuna_bias.spice    | Reference mirrors, replica loop for vrst, reference string      |
+| cuna_bias     | cells/cuna_bias.spice    | Reference mirrors, constant-gm reference, replica loop for vrst, reference string |
 | cuna_ota      | cells/cuna_ota.spice     | Folded-cascode OTA with a MIM load                              |
 | cuna_cds      | cells/cuna_cds.spice     | OTA, C1 of two and C2 of one 1 pF MIM unit with dummies, switches |
 | cuna_buf      | cells/cuna_buf.spice     | Native follower, select switch, gated sink                      |
@@ -39,9 +39,13 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_seq      | rtl/cuna_seq.sv          | Frame sequencer                                                 |
 | cuna_channel  | model/cuna_channel.sv    | Real-number model of one channel                                |
 
-The load's gate is sampled from the CSC output while rst is high, so the load
-is diode-connected during reset and the CSC output after reset does not carry
-the replica's mismatch times the gain. The cascode bias and vcm are sampled
+The CSC current comes from a constant-gm reference of the input device's own
+type and density with a poly resistor, so the CSC gain is a ratio of poly
+resistors and stays between 37.6 and 42.2 over the corners, and full scale
+converts at the shortest integration time at every corner. The load's gate is
+sampled from the CSC output while rst is high, so the load is diode-connected
+during reset and the CSC output after reset does not carry the replica's
+mismatch times the gain. The cascode bias and vcm are sampled
 in the same phase and held through the CDS interval.
 
 cuna_reset, cuna_csc and cuna_cds are drawn in Magic by layout/CELL.tcl, each
