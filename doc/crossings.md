@@ -6,9 +6,10 @@ The channel's benches were run once at the crossings that the specification's
 ranges allow beyond the three locked corners. The reset switch, the CSC stage
 and the CDS stage are simulated from their extracted layouts, the other blocks
 from their schematics. The figures below come from `make crossings` on the tree
-of commit c532a44, which generates build/crossings/cuna_crossings.toml from
-signoff/cuna.toml with the corners of tools/crossings_config.py and runs
-`signoff sim` on the csc, noise, ramp, ota, frame, replica and startup benches.
+of commit 72818da (the command that the target runs, with two cores), which
+generates build/crossings/cuna_crossings.toml from signoff/cuna.toml with the
+corners of tools/crossings_config.py and runs `signoff sim` on the csc, noise,
+ramp, ota, frame, short, settle, replica and startup benches.
 
 The crossings are listed below.
 
@@ -22,22 +23,43 @@ The crossings are listed below.
 ## 2 Results
 
 Each figure is judged against the limit of its row in the specification or
-the project, although no row is checked at the crossings by sign-off.
+the project, although no row is checked at the crossings by sign-off. The
+margin column gives the smallest distance inside the limit over the four
+crossings, in percent of the limit, and is negative where a crossing misses.
 
-| Figure (limit)                    | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low |
-|-----------------------------------|--------------|-------------|---------------------|---------------------|
-| csc.gain (at least 20)            | 61.8         | 42.6        | 58.0                | 45.1                |
-| csc.miller (at most 3)            | 1.39         | 1.45        | 1.69                | 1.16                |
-| csc.gain_swing (at least 20)      | 61.8         | 39.6        | 58.0                | 41.3                |
-| noise.enc_e (at most 100 e-)      | 40.6         | 84.6        | 69.7                | 54.1                |
-| ramp.swing_v (at least 0.6 V)     | 0.90         | 0.66        | 0.83                | 0.65                |
-| ota.pm_deg (at least 60)          | 79.4         | 81.0        | 82.4                | 77.2                |
-| frame.ratio_error_pct (at most 2) | 0.71         | 0.51        | 1.27                | 0.19                |
-| frame.bright_swing_v (at least 0.6 V) | 0.88     | 0.69        | 0.81                | 0.72                |
-| replica.pm_deg (at least 60)      | 85.3         | 83.2        | 81.9                | 89.1                |
-| startup.settle_us (at most 16)    | 10.1         | 9.6         | 10.8                | 10.0                |
+| Figure (limit)                         | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low | Margin |
+|----------------------------------------|--------------|-------------|---------------------|---------------------|--------|
+| csc.gain (at least 20)                 | 43.2         | 37.0        | 45.4                | 30.5                | 53%    |
+| csc.miller (at most 3)                 | 1.02         | 1.18        | 1.19                | 0.74                | 60%    |
+| csc.gain_swing (at least 20)           | 43.2         | 35.2        | 45.4                | 27.3                | 37%    |
+| noise.enc_e (at most 100 e-)           | 47.0         | 87.3        | 75.2                | 68.6                | 13%    |
+| ramp.swing_v (at least 0.6 V)          | 0.91         | 0.67        | 0.87                | 0.57                | -4.3%  |
+| ota.pm_deg (at least 60)               | 79.4         | 81.0        | 82.4                | 77.2                | 29%    |
+| frame.ratio_error_pct (at most 2)      | 0.64         | 0.42        | 1.31                | 0.67                | 34%    |
+| frame.bright_swing_v (at least 0.6 V)  | 0.98         | 0.71        | 0.88                | 0.79                | 19%    |
+| short.ratio_error_pct (at most 2)      | 0.13         | 0.33        | 1.95                | 3.66                | -83%   |
+| settle.residue_e (at most 10 e-)       | 4.0          | 2.8         | 13.0                | 0.4                 | -30%   |
+| replica.pm_deg (at least 60)           | 99.2         | 89.3        | 93.8                | 93.8                | 49%    |
+| startup.settle_us (at most 16)         | 10.8         | 10.3        | 12.2                | 10.4                | 24%    |
 
-Every figure meets its limit at every crossing.
+Three figures miss at the passive crossings, and they stand in
+signoff/pending as crossing_rc_low and crossing_rc_high.
+
+- At ss_n40C_1v70 with low resistors the constant-gm current is at its
+  highest for the cold corner while the cascode drop, part of which follows
+  the resistor corner, is at its lowest. M1 is then near triode, the gain
+  falls from 30.5 at the reset point to 27.3 along the swing, the ramp
+  swing is 0.57 V and the ratio error at tint = 4 is 3.7%.
+- At ff_85C_1v90 with high resistors and capacitors the CSC output's time
+  constant is the longest, and Settle leaves 3.5% of the node's reset
+  sample, 13.0 e-, in the CDS difference. The ratio error at tint = 4 is
+  1.95%, inside its limit by 2.5%.
+
+Cascode drops that follow only temperature or only the resistor corner, and
+a load degeneration 1.5 times longer, were tried on the schematic at these
+crossings and at the corners (failure notes 25 and 30). Each met one of the
+two passive crossings only by missing the other or a locked corner, so the
+corners were kept and the crossings are listed.
 
 ## 3 Miss found and mended
 
