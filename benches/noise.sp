@@ -55,10 +55,6 @@ LHOLD   xch.xlane.csc  xch.xlane.vbn_hold  1e12
 LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
-* The replica loop has a second, dead operating point, which a transient
-* leaves through the start-up aid and an operating point can fall into
-.nodeset v(xch.vrst)=1.1
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -255,8 +255,13 @@ on the CSC output when the CDS stage samples.
 
 With the new bias, the operating point of the noise and csc benches at tt
 fell into the replica loop's second, dead state (vrst near 0.17 V), which
-a transient leaves through the start-up aid. Both benches now give ngspice
-a starting guess for vrst (.nodeset), which moves no working level.
+a transient leaves through the start-up aid. The csc bench now gives
+ngspice a starting guess for vrst (.nodeset), which moves no working level.
+The noise bench had the same guess at first, but on the final circuit its
+operating points land on the working state without it, and with it the
+planted short-load fault stopped the noise run at ff_85C_1v90 with a time
+step too small instead of failing its row, so the guess was taken out of
+that bench.
 
 ## 28 Reset-level shift at high resistors
 
