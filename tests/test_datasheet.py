@@ -235,3 +235,15 @@ def test_range_case_matches_its_generator(tmp_path):
         if path.is_file():
             relative = path.relative_to(RANGE_CASE)
             assert (copy / "datasheet_range" / relative).read_bytes() == path.read_bytes()
+
+
+def test_rows_run_at_a_setting_keep_it_as_a_note(run):
+    values = run / "values.csv"
+    values.write_text(values.read_text()
+                      + "gain,tt_27C_1v80 rated_tint=4,25.0,V/V,layout\n")
+    rows = rows_by_name(run)
+    assert rows["gain"].worst() == (25.0, "tt_27C_1v80")
+    assert "25 (rated_tint=4)" in electrical_table(list(rows.values()))
+    values.write_text(values.read_text().replace("rated_tint=4", "rated tint"))
+    with pytest.raises(InputError, match="place"):
+        rows_by_name(run)

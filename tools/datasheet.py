@@ -19,7 +19,8 @@ SHORT   = {"tt_27C_1v80": "tt", "ss_n40C_1v70": "ss", "ff_85C_1v90": "ff"}
 VIEWS   = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least",
                 "Greatest", "Status")
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+)|, (?P<statistic>.+))?$")
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<setting>(?: [a-z_][a-z0-9_]*=[-+0-9.eE]+)*)"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>.+))?$")
 
 
 @dataclass
@@ -148,6 +149,8 @@ def read_values(path, rows):
             row.notes[corner] = f"{len(row.values[corner])} samples"
         elif match.group("statistic"):
             row.notes[corner] = match.group("statistic")
+        elif match.group("setting"):
+            row.notes[corner] = match.group("setting").strip()
         if netlist not in VIEWS:
             raise InputError(f"{path}:{number}: unknown netlist {netlist!r}")
         row.views.add(VIEWS[netlist])
