@@ -2,6 +2,8 @@
 * cuna_bias.spice  Replica bias generator for the channel
 * ------------------------------------------------------------------------------
 
+.include cuna_follow.spice
+
 .subckt cuna_bias iref fast vrst vrst_out vbn vcasp vcm vclp vbota vbcas vbsf vdd vss
 
 * ------------------------------------------------------------------------------
@@ -22,9 +24,9 @@ XMP0  vbp   vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4  l=4  nf=1  ad=1.16  a
 * M2's density, so each drain sits where M2 holds M1's, and the copy into vbn
 * does not follow vdd or the cascode bias's resistor corner.
 XMG1  gma   gmp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.67   l=1  nf=1  ad=1.35  as=1.35  pd=9.9   ps=9.9 $ a fifteenth of M1, at M1's density
-XMG6  gmp   vcasp gma   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
+XMG6  gmp   vcasp_line gma   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
 XMG2  gmc   gmp   gmr   gmr  sky130_fd_pr__pfet_01v8_lvt  w=18.68  l=1  nf=4  ad=3.1   as=3.8   pd=11.2  ps=14.4 $ four of XMG1, bulk on its source as M1's
-XMG5  gmn   vcasp gmc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
+XMG5  gmn   vcasp_line gmc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ a fifteenth of M2
 XRBM  vdd   gmr   vss   sky130_fd_pr__res_high_po  w=0.35  l=69 $ 1.35 uA at tt; RG's width, so that it follows RG's corner
 XMG3  gmp   gmn   vss   vss  sky130_fd_pr__nfet_01v8      w=2      l=4  nf=1  ad=0.58  as=0.58  pd=4.6   ps=4.6 $ mirror
 XMG4  gmn   gmn   vss   vss  sky130_fd_pr__nfet_01v8      w=2      l=4  nf=1  ad=0.58  as=0.58  pd=4.6   ps=4.6 $ mirror diode
@@ -38,7 +40,7 @@ XMK3  gmp   kick  gmn   vss  sky130_fd_pr__nfet_01v8      w=1      l=1  nf=1  ad
 
 * Load bias, shared line
 XMP1  vbc   gmp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.67   l=1  nf=1  ad=1.35  as=1.35  pd=9.9   ps=9.9 $ copy of XMG1
-XMP2  vbn   vcasp vbc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ copy of XMG6
+XMP2  vbn   vcasp_line vbc   vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.33   l=1  nf=1  ad=1.55  as=1.55  pd=11.2  ps=11.2 $ copy of XMG6
 XMN2  vbn   vbn   sbn   vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.6  ps=8.6 $ a fifteenth of the load, whose replica runs at half its current
 XRDB  sbn   vss   vss  sky130_fd_pr__res_high_po  w=0.69  l=267.5 $ 15 times the load's degeneration
 
@@ -75,7 +77,7 @@ XM1R  d1r   vrst  s1r   s1r  sky130_fd_pr__pfet_01v8_lvt  w=35  l=1  nf=4  ad=5.
 * Two units in series give exactly twice the CSC's degeneration, heads included
 XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
 XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
-XM2R  x     vcasp d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8  as=8.7  pd=42   ps=63 $ half of M2
+XM2R  x     vcasp_line d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8  as=8.7  pd=42   ps=63 $ half of M2
 XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8_lvt  w=30  l=1  nf=4  ad=3.9  as=4.8  pd=32   ps=40 $ half of M3
 XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
 XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
@@ -99,14 +101,12 @@ XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=1  ad=0
 XCG   g     gz    sky130_fd_pr__cap_mim_m3_1  w=120  l=120 $ 29 pF, dominant pole of the replica loop
 XRZ   gz    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=4
 
-* Start-up aid. While fast is high, up to 10 uA charges g through a native
-* follower from x. It conducts only while x sits far above vref0, that is
-* while vrst is still low, so it stops short of the working point and the
-* loop finishes. The amplifier's tail alone needs 35 to 50 us to slew g.
-XMI1  fast_n fast   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6
-XMI2  fast_n fast   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.15  as=0.15  pd=2    ps=2
-XMB1  nc    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8      w=20   l=4     nf=1  ad=5.8   as=5.8   pd=40.6 ps=40.6 $ 10 uA
-XMB3  nb    fast_n nc    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ switch
+* Slew aid. Up to 10 uA charges g through a native follower from x. It
+* conducts only while x sits far above vref0, that is while vrst is low, so
+* it stops short of the working point and the loop finishes. It is not gated
+* by fast, because after a supply dip g must also climb back at once, and the
+* amplifier's tail alone needs 35 to 50 us to slew g.
+XMB1  nb    vbp    vdd   vdd  sky130_fd_pr__pfet_01v8      w=20   l=4     nf=1  ad=5.8   as=5.8   pd=40.6 ps=40.6 $ 10 uA
 XMB2  nb    x      g     vss  sky130_fd_pr__nfet_03v3_nvt  w=1    l=0.9   nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ off in operation, where g sits 0.3 V or more above x
 
 * Native follower drives vrst: it sources the reset charge of a bright pixel.
@@ -131,11 +131,29 @@ XMN8  vbsf  vbsf  vss   vss  sky130_fd_pr__nfet_01v8  w=3  l=1  nf=1  ad=0.87 as
 * Filters on vcasp and vcm, bypassed while fast is high
 * ------------------------------------------------------------------------------
 
-XRFC  vcasp_raw vcasp vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 2 pF, a pole near 300 kHz
-XCFC  vcasp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XBFC  vcasp_raw fast vcasp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
-XRFM  vcm_raw vcm vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 5 pF and the string, a pole near 60 kHz
-XCFM  vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XBFM  vcm_raw fast vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
+* Transmission-gate bypasses. vcm sits near two thirds of vdd, where an NMOS
+* alone barely conducts at ss_n40C_1v70 and left vcm 6 mV short when fast
+* fell, and vcasp sits near 0.75 V there, where a PMOS alone would not.
+XMI1  fast_n fast   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6
+XMI2  fast_n fast   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.15  as=0.15  pd=2    ps=2
+XRFC  vcasp_raw vcasp_line vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 2 pF, a pole near 300 kHz
+XCFC  vcasp_line vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XBFC  vcasp_raw fast   vcasp_line vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
+XBFCP vcasp_raw fast_n vcasp_line vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass, the shortest low-threshold PMOS
+XRFM  vcm_raw vcm_line vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 5 pF and the string, a pole near 60 kHz
+XCFM  vcm_line vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XBFM  vcm_raw fast   vcm_line vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
+XBFMP vcm_raw fast_n vcm_line vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass, the shortest low-threshold PMOS
+
+* ------------------------------------------------------------------------------
+* Hold line followers
+* ------------------------------------------------------------------------------
+
+* Every Reset samples vcasp and vcm onto 3 pF holds in each channel. From
+* the filtered lines alone a hold regained only a quarter to a third of its
+* error a frame, so a supply dip took four frames to recover. The followers
+* refill a hold within a Reset, and the lines keep their filters.
+XFCASP vcasp_line vcasp vcasp vbota vdd vss  cuna_follow
+XFCM   vcm_line   vcm   vcm   vbota vdd vss  cuna_follow
 
 .ends cuna_bias

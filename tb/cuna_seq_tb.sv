@@ -405,8 +405,9 @@ module cuna_seq_tb;
     // Frame steps
     // ---------------------------------------------------------------------------
 
-    // Every step is taken at a falling clock edge, half a period away from
-    // the edges at which the sequencer samples tint and rst_n.
+    // Steps are taken at falling clock edges, half a period away from the
+    // edges at which the sequencer samples tint and rst_n. Only
+    // clocked_change_case changes tint on a rising edge.
     task automatic wait_step(input int phase_code, input int cycle_index);
         while (!(channel_phase === phase_code && channel_cycle === cycle_index))
             @(negedge clk);
@@ -433,15 +434,20 @@ module cuna_seq_tb;
         frame(level, 0, 0, 0, read);
     endtask
 
+    // Frame just read ran at the floored tint
+    task automatic check_tint(input int value);
+        if (channel_tint != floored(value))
+            fail($sformatf("frame ran at tint %0d, the bench meant %0d", channel_tint,
+                           floored(value)));
+    endtask
+
     // Dark, I and 2I frames at one tint, set during the Read before them
     task automatic tint_case(input int value);
         real dark, one, two, ratio;
 
         tint = 8'(value);
         plain_frame(0.0, dark);
-        if (channel_tint != floored(value))
-            fail($sformatf("frame ran at tint %0d, the bench meant %0d", channel_tint,
-                           floored(value)));
+        check_tint(value);
         plain_frame(1.0, one);
         plain_frame(2.0, two);
 
@@ -462,13 +468,28 @@ module cuna_seq_tb;
 
         tint = 8'(old_tint);
         frame(1.0, change_phase, change_cycle, new_tint, read);
-        if (channel_tint != floored(old_tint))
-            fail($sformatf("frame ran at tint %0d, the bench meant %0d", channel_tint,
-                           floored(old_tint)));
+        check_tint(old_tint);
         plain_frame(1.0, read);
-        if (channel_tint != floored(new_tint))
-            fail($sformatf("frame ran at tint %0d, the bench meant %0d", channel_tint,
-                           floored(new_tint)));
+        check_tint(new_tint);
+    endtask
+
+    // tint changed on the edge that starts Reset, as a clk-domain flip-flop
+    // would change it
+    task automatic clocked_change_case(input int old_tint, input int new_tint);
+        real read;
+
+        tint = 8'(old_tint);
+        wait_step(READ_OUT, READ_CYCLES - 1);
+
+        // The nonblocking assignment lands after the sequencer's flip-flops
+        // have sampled this edge, so the frame starting on it keeps old_tint.
+        @(posedge clk);
+        tint <= 8'(new_tint);
+
+        plain_frame(1.0, read);
+        check_tint(old_tint);
+        plain_frame(1.0, read);
+        check_tint(new_tint);
     endtask
 
     // rst_n asserted three quarters of the way through a step
@@ -503,6 +524,9 @@ module cuna_seq_tb;
         change_case(9, 30, INTEGRATE, 2);
         change_case(30, 6, HOLD, 0);
         change_case(6, 2, RESET, 1);
+
+        // tint changed by a clk-domain source on the capturing edge
+        clocked_change_case(17, 3);
 
         // rst_n asserted in Integrate, Read and Startup
         tint = 8'd12;

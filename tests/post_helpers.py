@@ -5,6 +5,7 @@
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -45,3 +46,25 @@ def assert_failed(completed):
     assert completed.returncode != 0
     assert completed.stderr.strip()
     assert not FIGURE.search(completed.stdout)
+
+
+def run_post_without_folder(module):
+    """A post script run with no SIGNOFF_DIR in its environment."""
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, "-m", f"tools.{module}"],
+                          cwd=REPOSITORY, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def assert_cases_match_generator(generator, folders, scratch):
+    """The committed case folders are what tests/cases/GENERATOR writes today."""
+    copy = scratch / "cases"
+    copy.mkdir()
+    shutil.copy(CASES / generator, copy)
+    subprocess.run([sys.executable, str(copy / generator)],
+                   check=True, timeout=120)
+    for folder in folders:
+        for path in sorted((CASES / folder).iterdir()):
+            assert (copy / folder / path.name).read_bytes() == \
+                path.read_bytes(), f"{folder}/{path.name} is stale"

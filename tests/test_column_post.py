@@ -2,10 +2,7 @@
 # test_column_post.py  Tests of the column order and crosstalk figures
 # ---------------------------------------------------------------------------
 
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -13,8 +10,9 @@ import pytest
 from tools.column_post import (CHANNELS, crosstalk_pct, full_scale,
                                order_errors, read_channels)
 
-from post_helpers import (CASES, REPOSITORY, assert_failed, figures,
-                          load_case_generator, run_post)
+from post_helpers import (CASES, assert_cases_match_generator, assert_failed,
+                          figures, load_case_generator, run_post,
+                          run_post_without_folder)
 
 CASE_FOLDERS = ("column_in_order", "column_crosstalk_negative",
                 "column_swapped", "column_adjacent_swap",
@@ -248,22 +246,8 @@ def test_post_rejects_a_pattern_without_light(tmp_path):
 
 
 def test_post_without_signoff_dir():
-    environment = {key: value for key, value in os.environ.items()
-                   if key != "SIGNOFF_DIR"}
-    completed = subprocess.run([sys.executable, "-m", "tools.column_post"],
-                               cwd=REPOSITORY, env=environment,
-                               capture_output=True, text=True, timeout=120)
-    assert_failed(completed)
-
+    assert_failed(run_post_without_folder("column_post"))
 
 def test_cases_match_their_generator(tmp_path):
-    # The committed cases must be what the generator writes today
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(CASES / "make_column_cases.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_column_cases.py")],
-                   check=True, timeout=120)
-    for folder in CASE_FOLDERS:
-        for path in sorted((CASES / folder).iterdir()):
-            assert (copy / folder / path.name).read_bytes() == \
-                path.read_bytes(), f"{folder}/{path.name} is stale"
+    assert_cases_match_generator("make_column_cases.py", CASE_FOLDERS,
+                                 tmp_path)

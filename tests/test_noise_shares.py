@@ -4,8 +4,6 @@
 
 import math
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -15,7 +13,8 @@ from tools.noise_shares import (Share, check_sum, instance_name,
                                 instance_spectra, write_table)
 from tools.readers import InputError, read_wrdata
 
-from post_helpers import CASES, assert_failed, figures, load_case_generator
+from post_helpers import (CASES, assert_cases_match_generator, assert_failed,
+                          figures, load_case_generator)
 from post_helpers import run_post as run_module
 EULER_GAMMA = 0.5772156649015329
 F1, F2 = 1.0, 10e6
@@ -358,12 +357,6 @@ def test_failed_run_leaves_no_stale_table(tmp_path):
 
 
 def test_cases_match_their_generator(tmp_path):
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(CASES / "make_noise_shares_cases.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_noise_shares_cases.py")],
-                   check=True, timeout=120)
-    for folder in ("shares_typical", "shares_garbled"):
-        for path in sorted((CASES / folder).iterdir()):
-            assert (copy / folder / path.name).read_bytes() == \
-                path.read_bytes(), f"{folder}/{path.name} is stale"
+    assert_cases_match_generator("make_noise_shares_cases.py",
+                                 ("shares_typical", "shares_garbled"),
+                                 tmp_path)

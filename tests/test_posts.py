@@ -3,18 +3,16 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 from tools.cds_noise import BOLTZMANN, CHARGE, ZERO_C
 from tools.readers import InputError, read_values, read_wrdata
 
-from post_helpers import (CASES, REPOSITORY, assert_failed, figures,
-                          load_case_generator, run_post)
+from post_helpers import (CASES, assert_cases_match_generator, assert_failed,
+                          figures, load_case_generator, run_post,
+                          run_post_without_folder)
 
 # Copied from the layout of an ngspice 45 wrdata file of a .noise run
 NGSPICE_NOISE = (
@@ -236,13 +234,7 @@ def test_noise_post_rejects(tmp_path, fault):
 
 
 def test_noise_post_without_signoff_dir():
-    environment = {key: value for key, value in os.environ.items()
-                   if key != "SIGNOFF_DIR"}
-    completed = subprocess.run([sys.executable, "-m", "tools.noise_post"],
-                               cwd=REPOSITORY, env=environment,
-                               capture_output=True, text=True, timeout=120)
-    assert_failed(completed)
-
+    assert_failed(run_post_without_folder("noise_post"))
 
 # ---------------------------------------------------------------------------
 # ramp_post
@@ -303,14 +295,6 @@ def test_ramp_post_rejects(tmp_path, fault):
 
 
 def test_cases_match_their_generator(tmp_path):
-    # The committed cases must be what the generator writes today
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(CASES / "make_noise_ramp_cases.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_noise_ramp_cases.py")],
-                   check=True, timeout=120)
-    for folder in ("noise_typical", "noise_garbled", "ramp_typical",
-                   "ramp_garbled"):
-        for path in sorted((CASES / folder).iterdir()):
-            assert (copy / folder / path.name).read_bytes() == \
-                path.read_bytes(), f"{folder}/{path.name} is stale"
+    assert_cases_match_generator("make_noise_ramp_cases.py",
+                                 ("noise_typical", "noise_garbled",
+                                  "ramp_typical", "ramp_garbled"), tmp_path)

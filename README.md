@@ -21,7 +21,7 @@ The signal path runs left to right, with the sequencer's controls above it.
        |     ^   ^   ^                 |        |
     0.5 pF  vbn vcasp vclp             +--C2----+   S_clamp and C2 return through fb
              |   |
-        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm from [cuna_bias] <-- iref
+        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm through [cuna_follow] x2 in [cuna_bias] <-- iref
 ```
 
 | Block         | File                     | Content                                                        |
@@ -30,6 +30,7 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_csc      | cells/cuna_csc.spice     | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, clamp |
 | cuna_hold     | cells/cuna_hold.spice    | Per-channel sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias     | cells/cuna_bias.spice    | Reference mirrors, constant-gm reference, replica loop for vrst, reference string |
+| cuna_follow   | cells/cuna_follow.spice  | Unity follower that refills the holds of vcasp and vcm          |
 | cuna_ota      | cells/cuna_ota.spice     | Folded-cascode OTA with a MIM load                              |
 | cuna_cds      | cells/cuna_cds.spice     | OTA, C1 of two and C2 of one 1 pF MIM unit with dummies, switches |
 | cuna_buf      | cells/cuna_buf.spice     | Native follower, select switch, gated sink                      |
@@ -46,7 +47,9 @@ converts at the shortest integration time at every corner. The load's gate is
 sampled from the CSC output while rst is high, so the load is diode-connected
 during reset and the CSC output after reset does not carry the replica's
 mismatch times the gain. The cascode bias and vcm are sampled
-in the same phase and held through the CDS interval.
+in the same phase and held through the CDS interval. Two followers in the
+bias generator refill those holds within each Reset, so the channel reads
+its first frame after a supply dip within 1 mV without a new start-up.
 
 cuna_reset, cuna_csc and cuna_cds are drawn in Magic by layout/CELL.tcl, each
 with its own configuration signoff/CELL.toml (DRC, LVS and one row on the
@@ -122,6 +125,7 @@ Further targets:
 | `make layout-png` | Writes doc/layout_CELL.png from each built GDS                |
 | `make corners`    | Runs every channel bench at its three corners                 |
 | `make crossings`  | Runs the channel benches at the corner crossings              |
+| `make column-dip` | Runs the 1x32 column through a supply dip at one corner       |
 | `make seq-bench`  | Runs the self-checking sequencer testbench                    |
 | `make seq-reset`  | Runs the sequencer reset test in Icarus                       |
 | `make seq-flow`   | Takes the sequencer through the stock OpenROAD flow           |

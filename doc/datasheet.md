@@ -18,7 +18,9 @@ The load of the CSC is a degenerated low-threshold NMOS whose gate is
 sampled from the CSC output while the node is reset. The load is then
 diode-connected, so the CSC output after reset does not carry the replica's
 mismatch times the gain. The cascode bias and the CDS reference are sampled
-in the same phase and held through the CDS interval. The reset level comes
+in the same phase and held through the CDS interval. Two unity followers in the
+bias generator refill those holds within each Reset, so a hold that a
+supply dip has disturbed is restored in the next frame. The reset level comes
 from a replica of the CSC in a feedback loop in the bias generator.
 
 The CSC current comes from a constant-gm reference, a beta multiplier of the
@@ -48,7 +50,7 @@ The signal path runs left to right, with the sequencer's controls above it.
        |     ^   ^   ^                 |        |
     0.5 pF  vbn vcasp vclp             +--C2----+
              |   |
-        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm from [cuna_bias] <-- iref
+        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm through [cuna_follow] x2 in [cuna_bias] <-- iref
 ```
 
 The blocks are listed in the table below, one file each.
@@ -59,6 +61,7 @@ The blocks are listed in the table below, one file each.
 | cuna_csc       | cells/cuna_csc.spice        | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, clamp |
 | cuna_hold      | cells/cuna_hold.spice       | Sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias      | cells/cuna_bias.spice       | Reference mirrors, replica loop for vrst, reference string |
+| cuna_follow    | cells/cuna_follow.spice     | Unity follower that refills the holds of vcasp and vcm    |
 | cuna_ota       | cells/cuna_ota.spice        | Folded-cascode OTA                                         |
 | cuna_cds       | cells/cuna_cds.spice        | OTA, C1 of two and C2 of one 1 pF MIM unit, switches       |
 | cuna_buf       | cells/cuna_buf.spice        | Native follower, select switch, gated column sink          |
@@ -92,9 +95,28 @@ The sequencer's pins are given in the next table.
 |------------|-----------|---------------------------------------------------------|
 | clk        | input     | 1 MHz frame clock                                       |
 | rst_n      | input     | Asynchronous reset, active low                          |
-| tint[7:0]  | input     | Integration time in clock cycles, raised to 4 if lower  |
+| tint[7:0]  | input     | Integration time in clock cycles, raised to 4 if lower, synchronous to clk |
 | rst, shr, shs, sel, fast | output | Channel controls                          |
 | addr[4:0]  | output     | Column address during Read                             |
+
+tint is synchronous to clk. The sequencer samples it on the rising edge at
+which it leaves Read, or Startup after rst_n is released, and enters Reset,
+and the frame that begins on that edge integrates for the sampled number of
+cycles. tint must meet the setup and hold times of that edge. The flow times
+it with an input delay of 0.2 of the clock period (maximum) and zero
+(minimum) from the rising edge of clk, which covers any source clocked by
+clk. A value that such a source writes on the edge that starts Reset is seen
+one edge later, so the frame starting on that edge keeps the previous value
+and the frame after it uses the new one.
+
+A tint value from another clock domain must be brought into the clk domain
+as a whole word. If each bit were synchronised on its own, a frame could
+start at a value that was never written. The value should be held steady in
+the source domain while a single request bit passes a two-flip-flop
+synchroniser, then loaded into a register clocked by clk on one edge, with
+an acknowledge returned the same way before the value changes again. The
+safest time for that load is while sel is low, at least a Read ahead of the
+sampling edge.
 
 ## 4 Operating conditions
 

@@ -254,8 +254,14 @@ on the CSC output when the CDS stage samples.
 ## 27 Operating points in the replica's dead state
 
 With the new bias, the operating point of the noise and csc benches at tt
-fell into the replica loop's second, dead state (vrst near 0.17 V), which
-a transient leaves through the start-up aid. The csc bench now gives
+fell into the replica loop's second, dead state (vrst near 0.17 V). It is a
+solution of the DC equations only. A transient from it, with fast low and
+the channel integrating, was run at the three corners: with the start-up
+aid gated by fast, as it was then, vrst came within 5 mV of its working
+level in 34 us (ss), 42 us (tt) and 43 us (ff), carried by the amplifier's
+tail alone, and with the ungated aid of note 31 in 3.4 to 4.2 us. The first
+wording of this note said that a transient leaves the state only through
+the start-up aid, which the gated run disproved. The csc bench now gives
 ngspice a starting guess for vrst (.nodeset), which moves no working level.
 The noise bench had the same guess at first, but on the final circuit its
 operating points land on the working state without it, and with it the
@@ -298,3 +304,41 @@ tint = 4, and a degeneration 1.5 times longer cut 7.5 e- but raised the
 reset level by 0.07 V, which took the range at tint = 4 at ss to 34,700 e-
 and the ratio error at ss to 2.6%. A degeneration 1.25 times longer with a
 poly load of 470 um gives 86.9 e- with a range of 43,900 e- at ss.
+
+## 31 Supply dip without a reset
+
+With vdd at 1.0 V for 20 us in mid-Integrate and no rst_n pulse, the three
+frames that began after vdd was back read 50.8, 5.8 and 2.6 mV off at
+ss_n40C_1v70 (dip bench at commit f17a728). Two parts of the bias recovered
+slowly. The replica loop's start-up aid was gated by fast, so after the dip
+g climbed back on the amplifier's 0.5 uA tail into 29 pF and vrst took
+28 us to return. The per-channel holds of vcasp and vcm refilled from the
+filtered lines, behind about 575 kohm, during each 4 us Reset, so a hold
+regained only a quarter to a third of its error a frame. During the dip
+the vcasp hold's PMOS switch also conducted, once the held level stood
+above the dipped vdd.
+
+The aid is now ungated. It conducts only while x sits far above vref0, as
+after a dip or at start-up, and is off at the working point. The holds are
+refilled through two followers in the bias generator (cuna_follow), which
+settle a hold within a Reset while the bias-internal users stay on the
+filtered lines. The first frame after vdd is back then reads within 0.2 mV
+at every corner, and dip_recovery counts no bad frame.
+
+## 32 First frame after Start-up at ss
+
+The first dark frame after Start-up read 2.2 to 2.6 mV below the fourth at
+ss_n40C_1v70, because the held vcm was 3 mV short in frame 1. Its filter
+bypass was an NMOS passing about 1.1 V with its gate at 1.7 V, which at
+ss and -40 C barely conducted. Both bypasses are now transmission gates,
+with low-threshold PMOS halves at their shortest length of 0.35 um. The
+first dark frame then reads within 0.05 mV of the fourth at every corner.
+
+## 33 Systematic offset of the first follower
+
+The first cut of cuna_follow (pair at 8/1, mirror of standard PMOS at 4/2)
+had a loop gain near 65 and a systematic offset of up to 22 mV at the vcm
+level at ss_n40C_1v70, where the mirror's diode left the input device on
+its side only 0.3 V. A pair of 8/2 and a low-threshold mirror raise the
+loop gain to about 80 and bring the offset within 3.4 mV at every corner,
+with 78 degrees or more of phase margin.
