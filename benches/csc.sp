@@ -53,8 +53,8 @@ VHFIX   hfix  0  0
 LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
-* The replica loop has a second, dead operating point, which a transient
-* leaves through the start-up aid and an operating point can fall into
+* The replica loop has a second, dead operating point, which holds only at
+* DC and which an operating point can fall into
 .nodeset v(xch.vrst)=1.1
 
 .control

@@ -3,10 +3,9 @@ CUNA hold line follower loop stability, hold attached and apart
 * follow.sp  Hold line follower phase margin
 * ------------------------------------------------------------------------------
 
-* Two copies of the follower are driven from the bias generator's own vcasp
-* and vcm lines and its vbota line, and each loads one channel's hold as in
-* the channel. Each loop is broken between out and fb, its only feedback
-* path.
+* A copy of the follower is driven from the bias generator's own vcasp line
+* and its vbota line, and loads one channel's hold as in the channel. Its
+* loop is broken between out and fb, its only feedback path.
 
 * ------------------------------------------------------------------------------
 * Supply, reference and bias
@@ -20,34 +19,28 @@ XBIAS   iref fast vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_bias
 CW_VRST vrst  0  20f
 
 * ------------------------------------------------------------------------------
-* Followers, probes and holds
+* Follower, probe and hold
 * ------------------------------------------------------------------------------
 
-XFOLC   vcasp outc fbc vbota vdd 0  cuna_follow
-XFOLM   vcm   outm fbm vbota vdd 0  cuna_follow
+XFOL    vcasp out fb vbota vdd 0  cuna_follow
 
 * Middlebrook double injection between out and fb
-VPROBEC fbc   outc  dc 0 ac 0
-IPROBEC 0     outc  dc 0 ac 0
-VPROBEM fbm   outm  dc 0 ac 0
-IPROBEM 0     outm  dc 0 ac 0
+VPROBE  fb    out  dc 0 ac 0
+IPROBE  0     out  dc 0 ac 0
 
-* The holds' switches are closed during Reset and open otherwise. With a
+* The hold's switch is closed during Reset and open otherwise. With the
 * switch open, the 1e12 H inductor fixes the held level at DC only.
 VRST    rst_s  0  {vdd}
 RRST    rst_s  rst  1k
 XIRST1  rst    0 0 vdd vdd rst_n  sky130_fd_sc_hd__inv_1
 XIRST2  rst_n  0 0 vdd vdd rst_b  sky130_fd_sc_hd__inv_1
-XHOLDC  outc  heldc rst_b rst_n vdd 0  cuna_hold
-XHOLDM  outm  heldm rst_b rst_n vdd 0  cuna_hold
-LHELDC  outc  heldc  1e12
-LHELDM  outm  heldm  1e12
-CW_OUTC outc  0  10f
-CW_OUTM outm  0  10f
+XHOLD   out   held rst_b rst_n vdd 0  cuna_hold
+LHELD   out   held  1e12
+CW_OUT  out   0  10f
 
 .control
 set num_threads=1
-save vdd outc fbc outm fbm vcasp vcm vprobec#branch vprobem#branch
+save vdd out fb vcasp vprobe#branch
 
 op
 let supply = v(vdd)
@@ -55,39 +48,30 @@ set supply = "$&supply"
 setplot const
 let level = $supply
 
-* Columns: vcasp with the hold attached and apart, then vcm likewise
-compose rst_level values 1 0 1 0
+* Hold attached, then apart
+compose rst_level values 1 0
 
-foreach k 0 1 2 3
+foreach k 0 1
   let rl = rst_level[$k]*level
   alter @vrst[dc] = $&rl
-  if $k > 1
-    set line = m
-  else
-    set line = c
-  end
 
   op
-  if $k > 1
-    let offset = (v(outm) - v(vcm))*1e3
-  else
-    let offset = (v(outc) - v(vcasp))*1e3
-  end
+  let offset = (v(out) - v(vcasp))*1e3
   set offset_$k = "$&offset"
 
-  alter @vprobe{$line}[acmag] = 1
-  alter @iprobe{$line}[acmag] = 0
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
   ac dec 40 100 1g
-  let vx = v(out{$line})
-  let vy = v(fb{$line})
+  let vx = v(out)
+  let vy = v(fb)
   set first = $curplot
 
-  alter @vprobe{$line}[acmag] = 0
-  alter @iprobe{$line}[acmag] = 1
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
   ac dec 40 100 1g
-  alter @iprobe{$line}[acmag] = 0
+  alter @iprobe[acmag] = 0
   let tv   = -{$first}.vx/{$first}.vy
-  let ifwd = -vprobe{$line}#branch
+  let ifwd = -vprobe#branch
   let ti   = (1 - ifwd)/ifwd
   let t    = (tv*ti - 1)/(tv + ti + 2)
   let tmag = mag(t)
@@ -107,33 +91,19 @@ end
 * ------------------------------------------------------------------------------
 
 setplot const
-let pm_vcasp_held_deg = $pm_0
-let pm_vcasp_deg      = $pm_1
-let pm_vcm_held_deg   = $pm_2
-let pm_vcm_deg        = $pm_3
-let ugf_vcasp_held_mhz = $ugf_0
-let ugf_vcasp_mhz      = $ugf_1
-let ugf_vcm_held_mhz   = $ugf_2
-let ugf_vcm_mhz        = $ugf_3
-let loop_gain_vcasp = $gain_1
-let loop_gain_vcm   = $gain_3
-let offset_vcasp_mv = $offset_1
-let offset_vcm_mv   = $offset_3
+let pm_held_deg   = $pm_0
+let pm_apart_deg  = $pm_1
+let ugf_held_mhz  = $ugf_0
+let ugf_apart_mhz = $ugf_1
+let loop_gain     = $gain_1
+let offset_mv     = $offset_1
 
-let pm_deg = pm_vcasp_held_deg
-if pm_vcasp_deg < pm_deg
-  let pm_deg = pm_vcasp_deg
-end
-if pm_vcm_held_deg < pm_deg
-  let pm_deg = pm_vcm_held_deg
-end
-if pm_vcm_deg < pm_deg
-  let pm_deg = pm_vcm_deg
+let pm_deg = pm_held_deg
+if pm_apart_deg < pm_deg
+  let pm_deg = pm_apart_deg
 end
 
-print pm_vcasp_held_deg pm_vcasp_deg pm_vcm_held_deg pm_vcm_deg
-print ugf_vcasp_held_mhz ugf_vcasp_mhz ugf_vcm_held_mhz ugf_vcm_mhz
-print loop_gain_vcasp loop_gain_vcm offset_vcasp_mv offset_vcm_mv
+print pm_held_deg pm_apart_deg ugf_held_mhz ugf_apart_mhz loop_gain offset_mv
 print pm_deg
 .endc
 

@@ -52,7 +52,12 @@ CCOL    col   0  2p
 LDET    det   xch.vrst  1e12
 LSUM    xch.xlane.cds  xch.xlane.xcds.sum  1e12
 LHOLD   xch.xlane.csc  xch.xlane.vbn_hold  1e12
-LHOLDC  xch.vcasp  xch.xlane.vcasp_hold  1e12
+
+* The held cascode bias is tied to the filtered line ahead of the hold line
+* follower, within its 3 mV offset of the follower's output. With the
+* inductor on the follower's output, the transient of the short-load fault
+* stopped at 0.2 ns with a time step too small.
+LHOLDC  xch.xbias.vcasp_line  xch.xlane.vcasp_hold  1e12
 LHOLDM  xch.vcm  xch.xlane.vcm_hold  1e12
 
 .control

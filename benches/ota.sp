@@ -42,7 +42,7 @@ XIFST2  fast_n 0 0 vdd vdd fast_b  sky130_fd_sc_hd__inv_1
 XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_bias
 XHOLD   csc vbn_hold rst_b rst_n vdd 0                                          cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd 0                                      cuna_hold
-XHOLDM  vcm vcm_hold rst_b rst_n vdd 0                                          cuna_hold
+XHOLDM  vcm vcm_hold shr_b shr_n vdd 0                                          cuna_hold
 XRESET  det vrst rst_n rst_b vdd                                       cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd 0                  cuna_csc
 XCDS    csc out fb shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd_cds 0  cuna_cds

@@ -63,8 +63,12 @@ XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12 
 * String across the supply, the CDS reference at the top, 0.25 uA leaves at
 * the clamp tap. Its taps follow vdd, so the clamp level sits lower at 1.7 V,
 * where the cascode leaves less room at the top of the CSC swing.
-XRT   vdd   vcm_raw vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
-XRC   vcm_raw vtop vss sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
+* Each channel's vcm hold samples the top tap directly, through about
+* 100 kohm, in well under a microsecond of Reset. A follower there would add
+* its offset to every channel's dark level, and a filter made the first
+* frame after Start-up lag at ss.
+XRT   vdd   vcm   vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
+XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
 XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ clamp level 0.3 V above the replica's target
 XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=207 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
 
@@ -128,32 +132,23 @@ XMP9  vbsf  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=10 l=4  nf=1  ad=2.9  as
 XMN8  vbsf  vbsf  vss   vss  sky130_fd_pr__nfet_01v8  w=3  l=1  nf=1  ad=0.87 as=0.87 pd=6.6  ps=6.6 $ column sink reference, the sink runs at 3x
 
 * ------------------------------------------------------------------------------
-* Filters on vcasp and vcm, bypassed while fast is high
+* Filter on vcasp, bypassed while fast is high, and its follower
 * ------------------------------------------------------------------------------
 
-* Transmission-gate bypasses. vcm sits near two thirds of vdd, where an NMOS
-* alone barely conducts at ss_n40C_1v70 and left vcm 6 mV short when fast
-* fell, and vcasp sits near 0.75 V there, where a PMOS alone would not.
+* Transmission-gate bypass, because vcasp sits near 0.75 V at ss_n40C_1v70
+* and near 1.2 V at ff_85C_1v90
 XMI1  fast_n fast   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6
 XMI2  fast_n fast   vss   vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.15  as=0.15  pd=2    ps=2
 XRFC  vcasp_raw vcasp_line vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 2 pF, a pole near 300 kHz
 XCFC  vcasp_line vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XBFC  vcasp_raw fast   vcasp_line vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
 XBFCP vcasp_raw fast_n vcasp_line vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass, the shortest low-threshold PMOS
-XRFM  vcm_raw vcm_line vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with 5 pF and the string, a pole near 60 kHz
-XCFM  vcm_line vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XBFM  vcm_raw fast   vcm_line vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass
-XBFMP vcm_raw fast_n vcm_line vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ bypass, the shortest low-threshold PMOS
 
-* ------------------------------------------------------------------------------
-* Hold line followers
-* ------------------------------------------------------------------------------
-
-* Every Reset samples vcasp and vcm onto 3 pF holds in each channel. From
-* the filtered lines alone a hold regained only a quarter to a third of its
-* error a frame, so a supply dip took four frames to recover. The followers
-* refill a hold within a Reset, and the lines keep their filters.
+* Every Reset samples vcasp onto a 3 pF hold in each channel. From the
+* filtered line alone a hold regained only a quarter to a third of its error
+* a frame, so a supply dip took four frames to recover. The follower refills
+* the hold within a Reset, and the bias's own cascodes and the replica stay
+* on the filtered line.
 XFCASP vcasp_line vcasp vcasp vbota vdd vss  cuna_follow
-XFCM   vcm_line   vcm   vcm   vbota vdd vss  cuna_follow
 
 .ends cuna_bias

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* cuna_follow.spice  Unity follower that refills the per-channel holds
+* cuna_follow.spice  Unity follower that refills the cascode bias holds
 * ------------------------------------------------------------------------------
 * Bias port. vbota is the gate-drain node of a diode-connected nfet_01v8
 * W=2 L=2 carrying 5 uA from vdd.
@@ -15,7 +15,7 @@ XM1   mirr  in    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=2  nf=2  ad=1.1
 XM2   out   fb    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=2  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16 $ matches XM1, long for a loop gain near 80 and 3 mV of systematic offset
 
 * ---- Mirror ---------------------------------------------------------------------
-XM3   mirr  mirr  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=2  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58 $ low threshold, so the diode leaves XM1 room at a 1.1 V input at ss
+XM3   mirr  mirr  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=2  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58 $ low threshold, for room above XM1 at the top of the input range
 XM4   out   mirr  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=2  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58 $ matches XM3
 
 * ---- Load -----------------------------------------------------------------------

@@ -29,7 +29,10 @@ XISEL2  sel_n  vss vss vdd vdd sel_b   sky130_fd_sc_hd__inv_1
 
 XHOLD   csc vbn_hold rst_b rst_n vdd vss                                cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hold
-XHOLDM  vcm vcm_hold rst_b rst_n vdd vss                                cuna_hold
+* vcm is sampled through Settle as well as Reset. It comes straight from the
+* bias generator's string, whose 200 kohm with the switch left the hold 1.8 mV
+* short after a supply dip at the end of Reset alone at ss_n40C_1v70.
+XHOLDM  vcm vcm_hold shr_b shr_n vdd vss                                cuna_hold
 XRESET  det vrst rst_n rst_b vdd                                        cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd vss                  cuna_csc
 XCDS    csc cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd vss  cuna_cds

@@ -21,7 +21,7 @@ The signal path runs left to right, with the sequencer's controls above it.
        |     ^   ^   ^                 |        |
     0.5 pF  vbn vcasp vclp             +--C2----+   S_clamp and C2 return through fb
              |   |
-        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm through [cuna_follow] x2 in [cuna_bias] <-- iref
+        [cuna_hold] x3 <-- csc (load gate), vcasp through [cuna_follow] and vcm from [cuna_bias] <-- iref
 ```
 
 | Block         | File                     | Content                                                        |
@@ -30,7 +30,7 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_csc      | cells/cuna_csc.spice     | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, clamp |
 | cuna_hold     | cells/cuna_hold.spice    | Per-channel sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias     | cells/cuna_bias.spice    | Reference mirrors, constant-gm reference, replica loop for vrst, reference string |
-| cuna_follow   | cells/cuna_follow.spice  | Unity follower that refills the holds of vcasp and vcm          |
+| cuna_follow   | cells/cuna_follow.spice  | Unity follower that refills the cascode bias holds              |
 | cuna_ota      | cells/cuna_ota.spice     | Folded-cascode OTA with a MIM load                              |
 | cuna_cds      | cells/cuna_cds.spice     | OTA, C1 of two and C2 of one 1 pF MIM unit with dummies, switches |
 | cuna_buf      | cells/cuna_buf.spice     | Native follower, select switch, gated sink                      |
@@ -46,10 +46,13 @@ resistors and stays between 37.6 and 42.2 over the corners, and full scale
 converts at the shortest integration time at every corner. The load's gate is
 sampled from the CSC output while rst is high, so the load is diode-connected
 during reset and the CSC output after reset does not carry the replica's
-mismatch times the gain. The cascode bias and vcm are sampled
-in the same phase and held through the CDS interval. Two followers in the
-bias generator refill those holds within each Reset, so the channel reads
-its first frame after a supply dip within 1 mV without a new start-up.
+mismatch times the gain. The cascode bias is sampled in the same phase,
+vcm through Reset and Settle, and both are held through the CDS interval.
+A follower in the
+bias generator refills the cascode bias holds within each Reset, and vcm is
+sampled from the reference string through Reset and Settle, so the channel
+reads its first frame after a supply dip within 1 mV without a new
+start-up.
 
 cuna_reset, cuna_csc and cuna_cds are drawn in Magic by layout/CELL.tcl, each
 with its own configuration signoff/CELL.toml (DRC, LVS and one row on the

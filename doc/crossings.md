@@ -61,18 +61,18 @@ crossings and at the corners (failure notes 25 and 30). Each met one of the
 two passive crossings only by missing the other or a locked corner, so the
 corners were kept and the crossings are listed.
 
-The hold line followers and the supply-dip bench were added later and run
+The hold line follower and the supply-dip bench were added later and run
 once at the same crossings with `signoff sim build/crossings/cuna_crossings.toml
-follow dip` on the working tree that became the supply-dip commit (the other
-benches were not run again there). Both meet their rows at every crossing,
-as the table below shows.
+follow dip` on the working tree of the supply-dip repair, in its final form
+(the other benches were not run again there). Both meet their rows at every
+crossing, as the table below shows.
 
 | Figure (limit)                         | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low | Margin |
 |----------------------------------------|--------------|-------------|---------------------|---------------------|--------|
-| follow.pm_deg (at least 60)            | 82.8         | 78.8        | 80.9                | 81.0                | 31%    |
+| follow.pm_deg (at least 60)            | 82.8         | 78.8        | 80.9                | 81.1                | 31%    |
 | dip.bad_frames (at most 1)             | 0            | 0           | 0                   | 0                   |        |
-| dip.first_error_mv (1 mV a frame)      | 0.059        | 0.031       | 0.040               | 0.149               | 85%    |
-| dip.first_frame_mv (at most 0.3 mV)    | 0.002        | 0.013       | 0.041               | 0.004               | 86%    |
+| dip.first_error_mv (1 mV a frame)      | 0.016        | 0.020       | 0.068               | 0.147               | 85%    |
+| dip.first_frame_mv (at most 0.3 mV)    | 0.082        | 0.003       | 0.001               | 0.001               | 73%    |
 
 ## 3 Miss found and mended
 

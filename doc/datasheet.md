@@ -17,10 +17,12 @@ multiplexer.
 The load of the CSC is a degenerated low-threshold NMOS whose gate is
 sampled from the CSC output while the node is reset. The load is then
 diode-connected, so the CSC output after reset does not carry the replica's
-mismatch times the gain. The cascode bias and the CDS reference are sampled
-in the same phase and held through the CDS interval. Two unity followers in the
-bias generator refill those holds within each Reset, so a hold that a
-supply dip has disturbed is restored in the next frame. The reset level comes
+mismatch times the gain. The cascode bias is sampled in the same phase and
+the CDS reference through Reset and Settle, and both are held through the
+CDS interval. A unity follower in the
+bias generator refills the cascode bias holds within each Reset, and the
+vcm holds sample the reference string directly through Reset and Settle,
+so a hold that a supply dip has disturbed is restored in the next frame. The reset level comes
 from a replica of the CSC in a feedback loop in the bias generator.
 
 The CSC current comes from a constant-gm reference, a beta multiplier of the
@@ -50,7 +52,7 @@ The signal path runs left to right, with the sequencer's controls above it.
        |     ^   ^   ^                 |        |
     0.5 pF  vbn vcasp vclp             +--C2----+
              |   |
-        [cuna_hold] x3 <-- csc (load gate), vcasp and vcm through [cuna_follow] x2 in [cuna_bias] <-- iref
+        [cuna_hold] x3 <-- csc (load gate), vcasp through [cuna_follow] and vcm from [cuna_bias] <-- iref
 ```
 
 The blocks are listed in the table below, one file each.
@@ -61,7 +63,7 @@ The blocks are listed in the table below, one file each.
 | cuna_csc       | cells/cuna_csc.spice        | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, clamp |
 | cuna_hold      | cells/cuna_hold.spice       | Sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias      | cells/cuna_bias.spice       | Reference mirrors, replica loop for vrst, reference string |
-| cuna_follow    | cells/cuna_follow.spice     | Unity follower that refills the holds of vcasp and vcm    |
+| cuna_follow    | cells/cuna_follow.spice     | Unity follower that refills the cascode bias holds        |
 | cuna_ota       | cells/cuna_ota.spice        | Folded-cascode OTA                                         |
 | cuna_cds       | cells/cuna_cds.spice        | OTA, C1 of two and C2 of one 1 pF MIM unit, switches       |
 | cuna_buf       | cells/cuna_buf.spice        | Native follower, select switch, gated column sink          |
@@ -82,7 +84,7 @@ det0 to det31, col by out, and adds addr0 to addr4.
 | iref  | input     | Reference current, 2 uA into the pin from vdd                  |
 | fast  | input     | Bypasses the bias filters at start-up                          |
 | rst   | input     | Resets the integration node and samples the held biases       |
-| shr   | input     | Clamps the CDS stage to the reset level                       |
+| shr   | input     | Clamps the CDS stage to the reset level and samples vcm       |
 | shs   | input     | Connects the CDS stage to the CSC output                       |
 | sel   | input     | Connects the buffer to the column line                         |
 | col   | output    | Column line, 2 pF load                                         |
@@ -145,8 +147,8 @@ sequencer testbench take them.
 | Phase     | Outputs high    | Length           | Action                                         |
 |-----------|-----------------|------------------|------------------------------------------------|
 | Start-up  | fast, rst, shr, shs | 16 cycles, once after rst_n | Biases settle with their filters bypassed |
-| Reset     | rst, shr, shs   | 4 cycles         | Node reset, held biases sampled               |
-| Settle    | shr, shs        | 3 cycles         | CSC output settles, CDS clamped               |
+| Reset     | rst, shr, shs   | 4 cycles         | Node reset, held biases and vcm sampled       |
+| Settle    | shr, shs        | 3 cycles         | CSC output settles, CDS clamped, vcm sampled  |
 | Integrate | shs             | tint cycles      | CDS output follows the CSC output             |
 | Hold      |                 | 1 cycle          | CDS output held                               |
 | Read      | sel             | 3 cycles, 32 in the column | Column driven, addr steps once a cycle |

@@ -319,26 +319,39 @@ the vcasp hold's PMOS switch also conducted, once the held level stood
 above the dipped vdd.
 
 The aid is now ungated. It conducts only while x sits far above vref0, as
-after a dip or at start-up, and is off at the working point. The holds are
-refilled through two followers in the bias generator (cuna_follow), which
-settle a hold within a Reset while the bias-internal users stay on the
-filtered lines. The first frame after vdd is back then reads within 0.2 mV
-at every corner, and dip_recovery counts no bad frame.
+after a dip or at start-up, and is off at the working point. The cascode
+bias holds are refilled through a follower in the bias generator
+(cuna_follow), which settles a hold within a Reset while the bias's own
+cascodes and the replica stay on the filtered line. The vcm holds sample
+the reference string directly, through Reset and Settle (note 33). The
+first frame after vdd is back then reads within 0.1 mV at every corner, and
+dip_recovery counts no bad frame.
 
 ## 32 First frame after Start-up at ss
 
 The first dark frame after Start-up read 2.2 to 2.6 mV below the fourth at
 ss_n40C_1v70, because the held vcm was 3 mV short in frame 1. Its filter
 bypass was an NMOS passing about 1.1 V with its gate at 1.7 V, which at
-ss and -40 C barely conducted. Both bypasses are now transmission gates,
-with low-threshold PMOS halves at their shortest length of 0.35 um. The
-first dark frame then reads within 0.05 mV of the fourth at every corner.
+ss and -40 C barely conducted. The vcm filter is gone (note 33), and the
+vcasp bypass is now a transmission gate with a low-threshold PMOS half at
+its shortest length of 0.35 um. The first dark frame then reads within
+0.05 mV of the fourth at every corner.
 
-## 33 Systematic offset of the first follower
+## 33 Offset of a vcm follower
 
-The first cut of cuna_follow (pair at 8/1, mirror of standard PMOS at 4/2)
-had a loop gain near 65 and a systematic offset of up to 22 mV at the vcm
-level at ss_n40C_1v70, where the mirror's diode left the input device on
-its side only 0.3 V. A pair of 8/2 and a low-threshold mirror raise the
-loop gain to about 80 and bring the offset within 3.4 mV at every corner,
-with 78 degrees or more of phase margin.
+The first repair of note 31 had a follower on vcm as well as on vcasp. Its
+first cut (pair at 8/1, mirror of standard PMOS at 4/2) had a loop gain near
+65 and a systematic offset of up to 22 mV at the vcm level at ss_n40C_1v70,
+where the mirror's diode left the input device on its side only 0.3 V. A
+pair of 8/2 and a low-threshold mirror raised the loop gain to about 80 and
+brought the systematic offset within 3.4 mV. Its random offset, though,
+adds straight to every channel's dark level, and offset_sigma in .ci/run at
+commit ddac546 read 9.2 mV over 20 samples against 5.6 mV before. The same
+offset bench with the vcm follower and filter taken out read 6.9 mV.
+
+vcm therefore comes straight from the reference string, with no filter and
+no follower. From the string's tap, about 200 kohm with the hold switch at
+ss_n40C_1v70, a hold sampled only in Reset was still 1.8 mV short in the
+first frame after a supply dip, so the vcm hold now samples through Reset
+and Settle, which leaves it within 0.02 mV. The follower stays on vcasp,
+whose offset only moves the cascode's gate and leaves the dark level.

@@ -71,3 +71,27 @@ and is counted in the row. At 85 C it is the largest single share. The load
 degeneration was made 1.25 times longer for the XRD share, which was the
 largest that the channel can change at ff_85C_1v90 after M1, and it brought
 the noise row there from 89.4 to 86.9 e-.
+
+## 3 Hold line follower
+
+A follower (cuna_follow) in the bias generator drives the vcasp line into
+the per-channel cascode bias holds. It is an NMOS low-threshold pair with a
+low-threshold PMOS mirror, a 2.5 uA tail copied from vbota and a 0.5 pF MIM
+load. The bias generator's own cascodes and the replica stay on the filtered
+line, so only the holds see the follower's output. Its noise is sampled
+with the hold during Reset and is a constant through the CDS interval. The
+vcm holds need no follower, because they sample the reference string
+directly through Reset and Settle, and a follower's offset there would add
+to every channel's dark level (failure note 33).
+
+The figures below come from `signoff sim signoff/cuna.toml follow` at each
+corner on the working tree of the supply-dip repair. The offset is the
+follower's output against its input at DC with the hold apart.
+
+| Figure                                   | tt_27C_1v80 | ss_n40C_1v70 | ff_85C_1v90 |
+|------------------------------------------|-------------|--------------|-------------|
+| Loop gain at DC                          | 81.7        | 75.8         | 82.4        |
+| Crossing, hold apart (MHz)               | 5.9         | 5.1          | 6.7         |
+| Phase margin, hold attached (deg)        | 125.4       | 99.9         | 100.8       |
+| Phase margin, hold apart (deg)           | 80.7        | 83.0         | 78.6        |
+| Offset (mV)                              | 2.7         | 2.4          | 3.4         |
