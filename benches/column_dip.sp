@@ -236,7 +236,9 @@ CCOL    out   0  2p
 * A relative tolerance of 1e-3 in this bench alone, because the 32 lanes
 * took over four times as long at 1e-4
 .option reltol=1e-3
-.tran 100n {t0 + frames*tframe + 1u}
+* A step limit of 50 ns, because a run without one stopped at 233 us on a
+* time reversal between ngspice and the co-simulated sequencer
+.tran 100n {t0 + frames*tframe + 1u} 0 50n
 
 .control
 set num_threads=1

@@ -309,7 +309,7 @@ poly load of 470 um gives 86.9 e- with a range of 43,900 e- at ss.
 
 With vdd at 1.0 V for 20 us in mid-Integrate and no rst_n pulse, the three
 frames that began after vdd was back read 50.8, 5.8 and 2.6 mV off at
-ss_n40C_1v70 (dip bench at commit f17a728). Two parts of the bias recovered
+ss_n40C_1v70 (the dip bench on the circuit of commit f17a728). Two parts of the bias recovered
 slowly. The replica loop's start-up aid was gated by fast, so after the dip
 g climbed back on the amplifier's 0.5 uA tail into 29 pF and vrst took
 28 us to return. The per-channel holds of vcasp and vcm refilled from the
@@ -324,8 +324,8 @@ bias holds are refilled through a follower in the bias generator
 (cuna_follow), which settles a hold within a Reset while the bias's own
 cascodes and the replica stay on the filtered line. The vcm holds sample
 the reference string directly, through Reset and Settle (note 33). The
-first frame after vdd is back then reads within 0.1 mV at every corner, and
-dip_recovery counts no bad frame.
+first frame after vdd is back then reads within 0.32 mV at every corner
+(0.32 mV at ss_n40C_1v70), and dip_recovery counts no bad frame.
 
 ## 32 First frame after Start-up at ss
 
@@ -355,3 +355,19 @@ ss_n40C_1v70, a hold sampled only in Reset was still 1.8 mV short in the
 first frame after a supply dip, so the vcm hold now samples through Reset
 and Settle, which leaves it within 0.02 mV. The follower stays on vcasp,
 whose offset only moves the cascode's gate and leaves the dark level.
+
+## 34 Settle residue at ss with vcm from the string
+
+The settle_residue row at ss_n40C_1v70 rose from 3.1 e- to 6.0 e- with the
+repairs of notes 31 to 33, against its 10 e- limit. Runs of the settle
+bench at ss on copies, each with one change from the channel at commit
+f17a728, read 3.1 e- for that channel, 3.4 e- with the slew aid ungated and
+6.4 e- with vcm taken straight from the string. The vcasp follower and the
+transmission-gate bypass each left the figure near 6 e- when taken back out
+of the repaired channel, and a vcm follower on the filtered line read 7.0 e-.
+So the rise follows the vcm source. In every raised run the packet's frame
+read the same level as before, while the dark frame before it read 0.4 mV
+higher, so the rise may be a level shift between those two frames rather
+than a slower settling of the CSC. Its cause was not isolated further. The row is met with 40% margin, and a stiffer string (twice the
+current) read 6.8 e-, so the string was kept.
+
