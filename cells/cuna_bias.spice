@@ -63,10 +63,10 @@ XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12 
 * String across the supply, the CDS reference at the top, 0.25 uA leaves at
 * the clamp tap. Its taps follow vdd, so the clamp level sits lower at 1.7 V,
 * where the cascode leaves less room at the top of the CSC swing.
-* Each channel's vcm hold samples the top tap directly, through about
-* 100 kohm, in well under a microsecond of Reset. A follower there would add
-* its offset to every channel's dark level, and a filter made the first
-* frame after Start-up lag at ss.
+* Each channel's vcm hold samples the top tap directly, with a time constant
+* near 0.7 us at ss_n40C_1v70. A follower there would add its offset to every
+* channel's dark level, and a filter made the first frame after Start-up lag
+* at ss.
 XRT   vdd   vcm   vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
 XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
 XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ clamp level 0.3 V above the replica's target
