@@ -22,11 +22,14 @@ CUNA 1x32 column after a supply dip in mid-frame
 .param iph       = {ifs/4}
 
 * Frames alternate dark and lit at a quarter of full scale, the first dark.
-* vdd falls to 1.0 V 4 us into the Integrate of frame 3 and is back during
-* its Read, so frame 4 is the first to begin after it.
+* vdd falls to 1.0 V 4.25 us into the Integrate of frame 3 and is back
+* during its Read, so frame 4 is the first to begin after it. Its return
+* falls a quarter cycle after a clock edge, because a return on the edge
+* stopped the run twice on a time reversal between ngspice and the
+* co-simulated sequencer.
 .param frames     = 6
 .param dip_frame  = 3
-.param dip_delay  = 4u
+.param dip_delay  = 4.25u
 .param dip_edge   = 1u
 .param dip_length = 20u
 .param vdip       = 1.0
@@ -236,9 +239,7 @@ CCOL    out   0  2p
 * A relative tolerance of 1e-3 in this bench alone, because the 32 lanes
 * took over four times as long at 1e-4
 .option reltol=1e-3
-* A step limit of 50 ns, because a run without one stopped at 233 us on a
-* time reversal between ngspice and the co-simulated sequencer
-.tran 100n {t0 + frames*tframe + 1u} 0 50n
+.tran 100n {t0 + frames*tframe + 1u}
 
 .control
 set num_threads=1
