@@ -447,6 +447,18 @@ fixed by the column.
 The model runs the same pattern at the same tint at every corner
 (`make model-column`, section 7), with no bias settling of its own.
 
+The column was also run through a supply dip at the typical corner by `make
+column-dip` (benches/column_dip.sp), outside CI, on the tree of commit
+3184eb4 with the reset switch, CSC and CDS extracted. Six frames alternate
+dark and a quarter of full scale on all 32 channels. vdd falls to 1.0 V for
+20 us with 1 us edges, 4.25 us into the Integrate of frame 3, and is back
+during its Read. Frame 3 itself reads up to 304 mV off. Frame 4, the first
+to begin after vdd is back, reads within 0.004 mV of frame 2 over all 32
+slots, and frames 5 and 6 read within 0.005 mV of frames 1 and 2. The run
+took 44 minutes on one core beside a sign-off run. Two earlier runs, with
+vdd's return on a clock edge, stopped at that instant on a time reversal
+between ngspice and the co-simulated sequencer.
+
 ## 9 Faults and crossings
 
 Five faults are planted in copies of the project by sign-off, each a slip
