@@ -68,3 +68,27 @@ def assert_cases_match_generator(generator, folders, scratch):
         for path in sorted((CASES / folder).iterdir()):
             assert (copy / folder / path.name).read_bytes() == \
                 path.read_bytes(), f"{folder}/{path.name} is stale"
+
+
+def rewrite(old, new):
+    """A text change that replaces the first old, which must be present."""
+    def change(text):
+        assert old in text
+        return text.replace(old, new, 1)
+    return change
+
+
+def change_row(number, change_fields):
+    def change(text):
+        lines = text.splitlines(keepends=True)
+        lines[number] = " ".join(change_fields(lines[number].split())) + "\n"
+        return "".join(lines)
+    return change
+
+
+def drop_row(number):
+    def change(text):
+        lines = text.splitlines(keepends=True)
+        del lines[number]
+        return "".join(lines)
+    return change

@@ -11,8 +11,8 @@ from tools.column_post import (CHANNELS, crosstalk_pct, full_scale,
                                order_errors, read_channels)
 
 from post_helpers import (CASES, assert_cases_match_generator, assert_failed,
-                          figures, load_case_generator, run_post,
-                          run_post_without_folder)
+                          change_row, drop_row, figures, load_case_generator,
+                          rewrite, run_post, run_post_without_folder)
 
 CASE_FOLDERS = ("column_in_order", "column_crosstalk_negative",
                 "column_swapped", "column_adjacent_swap",
@@ -164,33 +164,10 @@ READS  = "column_reads.txt"
 PARAMS = "column_params.txt"
 
 
-def rewrite(old, new):
-    def change(text):
-        assert old in text
-        return text.replace(old, new, 1)
-    return change
-
-
-def change_row(number, change_fields):
-    def change(text):
-        lines = text.splitlines(keepends=True)
-        lines[number] = " ".join(change_fields(lines[number].split())) + "\n"
-        return "".join(lines)
-    return change
-
-
 def swap_rows(first, second):
     def change(text):
         lines = text.splitlines(keepends=True)
         lines[first], lines[second] = lines[second], lines[first]
-        return "".join(lines)
-    return change
-
-
-def drop_row(number):
-    def change(text):
-        lines = text.splitlines(keepends=True)
-        del lines[number]
         return "".join(lines)
     return change
 

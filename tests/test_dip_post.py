@@ -12,8 +12,8 @@ from tools.dip_post import (bad_frames, begins_after_vdd, first_frame_mv,
 from tools.readers import InputError, read_wrdata
 
 from post_helpers import (CASES, assert_cases_match_generator, assert_failed,
-                          figures, load_case_generator, run_post,
-                          run_post_without_folder)
+                          change_row, drop_row, figures, load_case_generator,
+                          rewrite, run_post, run_post_without_folder)
 
 CASE_FOLDERS = ("dip_recovers", "dip_late_worst", "dip_startup_below",
                 "dip_at_tolerance", "dip_above_tolerance",
@@ -274,35 +274,12 @@ def test_post_rejects_broken_cases(name, reason):
     assert reason in completed.stderr
 
 
-def rewrite(old, new):
-    def change(text):
-        assert old in text
-        return text.replace(old, new, 1)
-    return change
-
-
 def change_field(number, column, value):
     def change(text):
         lines = text.splitlines(keepends=True)
         fields = lines[number].split()
         fields[column] = value
         lines[number] = " " + " ".join(fields) + "\n"
-        return "".join(lines)
-    return change
-
-
-def change_row(number, change_fields):
-    def change(text):
-        lines = text.splitlines(keepends=True)
-        lines[number] = " ".join(change_fields(lines[number].split())) + "\n"
-        return "".join(lines)
-    return change
-
-
-def drop_row(number):
-    def change(text):
-        lines = text.splitlines(keepends=True)
-        del lines[number]
         return "".join(lines)
     return change
 

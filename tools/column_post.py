@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.readers import InputError, post_main, read_values, read_wrdata
+from tools.readers import (InputError, format_column, post_main,
+                           read_values, read_wrdata)
 
 CHANNELS   = 32
 COLUMNS    = ("slot", "dark", "pattern", "ramp")
@@ -27,15 +28,9 @@ def read_slots(path):
     slots = table["slot"]
     expected = np.arange(CHANNELS)
     if len(slots) != CHANNELS or not np.array_equal(slots, expected):
-        raise InputError(f"{path}: slots {format_slots(slots)}, expected "
+        raise InputError(f"{path}: slots {format_column(slots)}, expected "
                          f"0 to {CHANNELS - 1} once each")
     return {name: table[name] for name in COLUMNS[1:]}
-
-
-def format_slots(slots):
-    shown = ", ".join(f"{slot:g}" for slot in slots[:8])
-    return shown + (", ..." if len(slots) > 8 else "") + \
-        f" ({len(slots)} rows)"
 
 
 def read_parameters(path):

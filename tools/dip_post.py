@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.readers import InputError, post_main, read_values, read_wrdata
+from tools.readers import (InputError, format_column, post_main,
+                           read_values, read_wrdata)
 
 COLUMNS      = ("frame", "dark", "end_s", "dip_v", "reference_v")
 PARAMETERS   = ("vdd_back_s", "tolerance_v")
@@ -32,7 +33,7 @@ def read_frames(path):
 
     frames = table["frame"]
     if not np.array_equal(frames, np.arange(1, len(frames) + 1)):
-        raise InputError(f"{path}: frames {format_frames(frames)}, expected "
+        raise InputError(f"{path}: frames {format_column(frames)}, expected "
                          f"1 to {len(frames)} in order")
 
     dark = table["dark"]
@@ -55,12 +56,6 @@ def read_frames(path):
         raise InputError(f"{path}: {count} dark frames, at least "
                          f"{DARK_FRAMES} needed")
     return table
-
-
-def format_frames(frames):
-    shown = ", ".join(f"{frame:g}" for frame in frames[:8])
-    return shown + (", ..." if len(frames) > 8 else "") + \
-        f" ({len(frames)} rows)"
 
 
 def read_parameters(path):

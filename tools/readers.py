@@ -105,6 +105,13 @@ def _is_number(text):
     return True
 
 
+def format_column(values):
+    """The first eight values of a column and its length, for a message."""
+    shown = ", ".join(f"{value:g}" for value in values[:8])
+    return shown + (", ..." if len(values) > 8 else "") + \
+        f" ({len(values)} rows)"
+
+
 # ---------------------------------------------------------------------------
 # name = value files
 # ---------------------------------------------------------------------------
