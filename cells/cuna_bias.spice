@@ -79,14 +79,14 @@ XMN4  vclp  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5 l=8  nf=1  ad=0.15  
 * Replica of the CSC at half current; its output X is held at vref0
 XM1R  d1r   vrst  s1r   s1r  sky130_fd_pr__pfet_01v8_lvt  w=35  l=1  nf=4  ad=5.8  as=7.2  pd=21  ps=27 $ half of M1, same finger
 * Two units in series give exactly twice the CSC's degeneration, heads included
-XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
-XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=40
+XRSR1 vdd   s1m   vdd  sky130_fd_pr__res_high_po  w=5.73  l=30
+XRSR2 s1m   s1r   vdd  sky130_fd_pr__res_high_po  w=5.73  l=30
 XM2R  x     vcasp_line d1r   vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8  as=8.7  pd=42   ps=63 $ half of M2
 XM3R  x     vbn   s3r   vss  sky130_fd_pr__nfet_01v8_lvt  w=30  l=1  nf=4  ad=3.9  as=4.8  pd=32   ps=40 $ half of M3
 XRDR1 s3r   s3m   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
 XRDR2 s3m   vss   vss  sky130_fd_pr__res_high_po  w=2.85  l=73.75
-XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=470 $ twice the CSC's poly load
-XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=470
+XRGR1 x     xm    vss  sky130_fd_pr__res_high_po  w=0.35  l=350 $ twice the CSC's poly load
+XRGR2 xm    vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=350
 
 * Error amplifier: both inputs shifted up by PMOS followers into an NMOS
 * pair, so the output reaches the 1.0 to 1.7 V that vrst needs over corners

@@ -65,12 +65,6 @@ load cuna_cds -silent
 
 source layout/common/wiring.tcl
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3   [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
-    rect m4   [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-}
-
 # Pins of each net on each channel, as x positions
 proc pin {channel net x} {
     global pins

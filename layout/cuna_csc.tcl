@@ -6,7 +6,7 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Transistors as finger width, length and fingers. XRD and XRG are snakes,
-# whose legs are set so that Magic extracts about the schematic's 73.75 and 470 um,
+# whose legs are set so that Magic extracts about the schematic's 73.75 and 350 um,
 # because it counts each bend shorter than drawn.
 
 set input_w         8.75
@@ -25,11 +25,12 @@ set clamp_w         4
 set clamp_l         0.5
 set clamp_nf        8
 
-set source_res_l    40
+set source_res_l    30
 set drain_res_leg   19.86
 set drain_res_legs  4
-set poly_load_leg   15.68
+set poly_load_leg   11.68
 set poly_load_legs  30
+set load_cap        16
 
 # ------------------------------------------------------------------------------
 # Generators
@@ -50,6 +51,7 @@ generate cuna_csc_xm3 nfet_01v8_lvt [list w $load_w l $load_l nf $load_nf topc 0
 generate cuna_csc_xrs res_high_po_5p73 [list w 5.73 l $source_res_l n_guard 1]
 generate cuna_csc_xrd res_high_po_2p85 [list w 2.85 l $drain_res_leg nx $drain_res_legs snake 1]
 generate cuna_csc_xrg res_high_po_0p35 [list w 0.35 l $poly_load_leg nx $poly_load_legs snake 1]
+generate cuna_csc_xcl cap_mim_m3_1 [list w $load_cap l $load_cap]
 
 units microns
 
@@ -346,6 +348,22 @@ foreach x $taps {
     via1 $x $vss_y x
 }
 horizontal m2 $vss_y [lindex $taps 0] $xrg_right
+
+# ---- Output load --------------------------------------------------------------
+# The MIM lies over XRD and XRG, clear of the metal 3 risers above the row.
+# Its top plate rises in metal 4 to the output track and its bottom plate
+# strip to the vss track.
+set xcl_x [expr {$xrd_x + 2.0}]
+set xcl_y [expr {$load_top / 2.0}]
+getcell cuna_csc_xcl child 0 0 parent $xcl_x $xcl_y
+set xcl_top_x    [expr {$xcl_x - $load_cap / 2.0 + 3.0}]
+set xcl_bottom_x [expr {$xcl_x + $load_cap / 2.0 + 0.67}]
+vertical m4 $xcl_top_x $xcl_y $out_y 1.0
+via3 $xcl_top_x $out_y
+via2 $xcl_top_x $out_y
+vertical m4 $xcl_bottom_x $xcl_y $vss_y 0.48
+via3 $xcl_bottom_x $vss_y
+via2 $xcl_bottom_x $vss_y
 
 # ------------------------------------------------------------------------------
 # vdd
