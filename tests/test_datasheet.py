@@ -247,3 +247,87 @@ def test_rows_run_at_a_setting_keep_it_as_a_note(run):
     values.write_text(values.read_text().replace("rated_tint=4", "rated tint"))
     with pytest.raises(InputError, match="place"):
         rows_by_name(run)
+
+
+# ---------------------------------------------------------------------------
+# CSC against the source-follower lane
+# ---------------------------------------------------------------------------
+
+LANES_CASE = CASE.parent / "datasheet_lanes"
+
+
+@pytest.fixture
+def lanes_run(tmp_path):
+    shutil.copytree(LANES_CASE, tmp_path / "run")
+    return tmp_path / "run" / "spec"
+
+
+def lanes_by_key(spec):
+    from tools.datasheet import lane_entries
+    return {(entry.corner, entry.lane): entry for entry in lane_entries(spec)}
+
+
+def test_lanes_are_read_apart_at_every_corner(lanes_run):
+    entries = lanes_by_key(lanes_run)
+    assert len(entries) == 6
+    csc, sf = entries[("ff_85C_1v90", "CSC")], entries[("ff_85C_1v90", "SF")]
+    assert (csc.column_uv_per_e, csc.gain, csc.noise_e) == (13.0, 37.0, 86.0)
+    assert (csc.input_e, csc.ktc_e, csc.ota_e, csc.leakage_e, csc.other_e) == \
+        (40.0, 4.0, 25.0, 48.0, 50.0)
+    assert (sf.column_uv_per_e, sf.gain, sf.noise_e) == (0.30, 0.74, 1720.0)
+    assert (sf.input_e, sf.ktc_e, sf.ota_e, sf.leakage_e, sf.other_e) == \
+        (170.0, 260.0, 1600.0, 49.0, 500.0)
+    assert sf.ratio == pytest.approx(20.0)
+    assert entries[("ss_n40C_1v70", "SF")].ratio == pytest.approx(20.0)
+
+
+def test_lane_table_rows(lanes_run):
+    from tools.datasheet import lane_entries, lane_table
+    table = lane_table(lane_entries(lanes_run))
+    assert "| tt_27C_1v80 | CSC | 15.000 | 40 | 60.0 | 36.0 | 5.0 | 21.0 | 12.0 | 40.0 | · |" in table
+    assert ("| tt_27C_1v80 | SF | 0.330 | 0.72 | 1200.0 | 150.0 | 225.0 | 1100.0 | 12.5 "
+            "| 400.0 | 20.0 |") in table
+    assert table.index("| tt_27C_1v80 | CSC") < table.index("| tt_27C_1v80 | SF")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("noise_saving = 20", "noise_saving = 10"), "noise_saving"),
+    (lambda text: text.replace("sf_enc_e", "sf_enc_x"), "missing sf_enc_e"),
+    (lambda text: text.replace("enc_e = 60", "enc_e = sixty"), "not a number"),
+    (lambda text: text + "garbled line\n", "garbled"),
+    (lambda text: text.replace("sf_gain_ramp = 0.72", "sf_gain_ramp = -0.72"), "not positive"),
+])
+def test_garbled_lane_figures_fail(lanes_run, change, message):
+    path = lanes_run / "noise" / "tt_27C_1v80" / "post.log"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(InputError, match=message):
+        lanes_by_key(lanes_run)
+
+
+def test_missing_lane_corner_fails(lanes_run):
+    (lanes_run / "noise" / "ss_n40C_1v70" / "post.log").unlink()
+    with pytest.raises(InputError, match="not found"):
+        lanes_by_key(lanes_run)
+
+
+def test_lanes_case_matches_its_generator(tmp_path):
+    import subprocess
+    import sys
+    copy = tmp_path / "cases"
+    copy.mkdir()
+    shutil.copy(CASE.parent / "make_datasheet_lanes_cases.py", copy)
+    subprocess.run([sys.executable, str(copy / "make_datasheet_lanes_cases.py")],
+                   check=True, timeout=60)
+    for path in sorted(LANES_CASE.rglob("*")):
+        if path.is_file():
+            relative = path.relative_to(LANES_CASE)
+            assert (copy / "datasheet_lanes" / relative).read_bytes() == path.read_bytes()
+
+
+def test_row_without_a_limit_gives_its_largest_value(run):
+    row = rows_by_name(run)["noise"]
+    row.maximum = None
+    assert row.worst_of([3.0, 7.0, 5.0]) == 7.0
+    assert row.worst_of([7.0, 3.0]) == 7.0
+    assert row.margin(7.0) == (None, "")
+    assert row.limit() == ""

@@ -21,7 +21,17 @@ F1, F2 = 1.0, 10e6
 
 POST_FIGURES = ["enc_e", "enc_weighted_e", "enc_ktc_e", "cnode_ff",
                 "csc_gain_ramp", "cds_gain_ramp", "conversion_uv_per_e",
-                "noise_top_share_e"]
+                "noise_top_share_e", "column_uv_per_e", "input_share_e",
+                "ota_share_e", "leakage_share_e", "other_share_e",
+                "channel_noise_e",
+                "sf_enc_e", "sf_enc_weighted_e", "sf_enc_ktc_e", "sf_cnode_ff",
+                "sf_gain_ramp", "sf_cds_gain_ramp", "sf_conversion_uv_per_e",
+                "sf_noise_top_share_e", "sf_column_uv_per_e",
+                "sf_input_share_e", "sf_ota_share_e", "sf_leakage_share_e",
+                "sf_other_share_e", "noise_saving"]
+# Devices that the case writes with no noise, for the groups
+SILENT = ["xch.xlane.xcds.x5", "xch.xlane.xcds.x6", "xch.xlane.xcds.x7",
+          "xdleak"]
 
 
 def load_generator():
@@ -35,8 +45,8 @@ def run_post(folder):
     return run_module("noise_post", folder)
 
 
-def read_shares(folder):
-    lines = (folder / "noise_shares.txt").read_text().splitlines()
+def read_shares(folder, table="noise_shares.txt"):
+    lines = (folder / table).read_text().splitlines()
     assert lines[0].split() == ["instance", "share_e", "flicker_e",
                                 "fraction"]
     rows = []
@@ -51,6 +61,7 @@ def read_shares(folder):
 def assert_refused(completed, folder):
     assert_failed(completed)
     assert not (folder / "noise_shares.txt").exists()
+    assert not (folder / "noise_shares_sf.txt").exists()
 
 
 def copy_case(tmp_path, name="shares_typical"):
@@ -176,9 +187,11 @@ def test_typical_shares(tmp_path):
     load = flicker + weighted_white(CASE.LOAD_WHITE)
 
     rows = read_shares(folder)
-    assert [row[0] for row in rows] == ["xch.xcsc.xm3", "xch.xcsc.xrg"]
+    assert [row[0] for row in rows] == ["xch.xlane.xcsc.xm1",
+                                        "xch.xlane.xcsc.xrg", *SILENT]
+    assert all(row[1] == 0.0 for row in rows[2:])
     (_, load_e, flicker_e, load_fraction), \
-        (_, resistor_e, resistor_flicker_e, resistor_fraction) = rows
+        (_, resistor_e, resistor_flicker_e, resistor_fraction) = rows[:2]
     assert load_e == pytest.approx(electrons(load), rel=2e-3)
     assert flicker_e == pytest.approx(electrons(flicker), rel=1e-3)
     assert resistor_e == pytest.approx(electrons(resistor), rel=1e-3)
@@ -213,7 +226,7 @@ def test_largest_first(tmp_path, big, small, big_first):
     completed = run_post(folder)
     assert completed.returncode == 0, completed.stderr
     rows = read_shares(folder)
-    assert [row[0] for row in rows] == [big, small]
+    assert [row[0] for row in rows[:2]] == [big, small]
     big_e = electrons(weighted_white(2e-7) + weighted_white(1e-7))
     assert rows[0][1] == pytest.approx(big_e, rel=1e-3)
     assert figures(completed.stdout)["noise_top_share_e"] == \
@@ -315,7 +328,7 @@ def insert_line(number, line):
     return change
 
 
-MOSFET = "onoise.m.xch.xcsc.xm3.msky130_fd_pr__nfet_01v8"
+MOSFET = CASE.MOSFET
 
 DEVICE_FAULTS = {
     "missing file":        None,

@@ -120,18 +120,41 @@ def test_values_reject_missing_file(tmp_path):
 # noise_post
 # ---------------------------------------------------------------------------
 
+LANE_DEVICES = {
+    "": ("onoise.m.xch.xlane.xcsc.xm1.msky130_fd_pr__pfet_01v8_lvt",
+         "onoise.m.xch.xlane.xcds.x5.msky130_fd_pr__nfet_01v8",
+         "onoise_d.xdleak.dsky130_fd_pr__diode_pw2nd_05v5_nvt"),
+    "_sf": ("onoise.m.xsf.xlane.xsf.xmf.msky130_fd_pr__nfet_03v3_nvt",
+            "onoise.m.xsf.xlane.xcds.x5.msky130_fd_pr__nfet_01v8",
+            "onoise_d.xdleak_sf.dsky130_fd_pr__diode_pw2nd_05v5_nvt"),
+}
+
+
 def add_devices(folder):
-    # One bench resistor carries the whole output spectrum
-    spectrum = read_wrdata(folder / "noise_psd.txt")
-    onoise = spectrum["onoise_spectrum"]
-    names = ("frequency", "frequency", "onoise_rload", "onoise_rload_1overf",
-             "onoise_rload_thermal", "onoise_spectrum")
-    columns = (spectrum["frequency"], spectrum["frequency"], onoise,
-               0.0 * onoise, onoise, onoise)
-    lines = [" " + " ".join(names)]
-    lines += [" " + " ".join(f"{value:.10e}" for value in row)
-              for row in zip(*columns)]
-    (folder / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+    # Each lane's input device carries its whole output spectrum, and its
+    # OTA device and detector are silent
+    for suffix, (device, ota, detector) in LANE_DEVICES.items():
+        spectrum = read_wrdata(folder / f"noise_psd{suffix}.txt")
+        onoise = spectrum["onoise_spectrum"]
+        silent = 0.0 * onoise
+        names = ["frequency", "frequency", device, f"{device}.1overf",
+                 f"{device}.id", ota, f"{ota}.1overf", f"{ota}.id",
+                 detector, f"{detector}_id", "onoise_spectrum"]
+        columns = [spectrum["frequency"], spectrum["frequency"], onoise,
+                   silent, onoise, silent, silent, silent, silent, silent,
+                   onoise]
+        lines = [" " + " ".join(names)]
+        lines += [" " + " ".join(f"{value:.10e}" for value in row)
+                  for row in zip(*columns)]
+        (folder / f"noise_devices{suffix}.txt").write_text(
+            "\n".join(lines) + "\n")
+
+
+def weighted_pole(white, pole, interval):
+    """Weighted power of a white density behind one pole, 1 Hz to 10 MHz."""
+    return (math.pi * pole * white
+            * (1 - math.exp(-2 * math.pi * pole * interval))
+            - 2 * white * pole ** 2 / 10e6)
 
 
 def test_noise_post_typical_case(tmp_path):
@@ -142,17 +165,15 @@ def test_noise_post_typical_case(tmp_path):
     completed = run_post("noise_post", folder)
     assert completed.returncode == 0, completed.stderr
     result = figures(completed.stdout)
-    assert list(result) == ["enc_e", "enc_weighted_e", "enc_ktc_e",
-                            "cnode_ff", "csc_gain_ramp", "cds_gain_ramp",
-                            "conversion_uv_per_e", "noise_top_share_e"]
+    assert list(result)[:8] == ["enc_e", "enc_weighted_e", "enc_ktc_e",
+                                "cnode_ff", "csc_gain_ramp", "cds_gain_ramp",
+                                "conversion_uv_per_e", "noise_top_share_e"]
 
     cnode = case["CNODE"]
     csc_gain = case["CSC_GAIN"]
     conversion = csc_gain * case["CDS_GAIN"] / cnode
-    white, pole, interval = case["WHITE_PSD"], case["POLE"], case["CDS_T"]
-    power = (math.pi * pole * white
-             * (1 - math.exp(-2 * math.pi * pole * interval))
-             - 2 * white * pole ** 2 / 10e6)
+    interval = case["CDS_T"]
+    power = weighted_pole(case["WHITE_PSD"], case["POLE"], interval)
     weighted = math.sqrt(power) / conversion / CHARGE
     ktc = (math.sqrt(BOLTZMANN * (case["TEMP_C"] + ZERO_C) / case["C_CDS"])
            / csc_gain * cnode / CHARGE)
@@ -167,6 +188,45 @@ def test_noise_post_typical_case(tmp_path):
     assert result["enc_e"] == pytest.approx(math.hypot(weighted, ktc),
                                             rel=1e-4)
     assert result["noise_top_share_e"] == pytest.approx(weighted, rel=1e-4)
+    assert result["column_uv_per_e"] == pytest.approx(
+        conversion * case["BUF_GAIN"] * CHARGE * 1e6, rel=1e-5)
+    assert result["input_share_e"] == pytest.approx(weighted, rel=1e-4)
+    assert result["ota_share_e"] == 0.0
+    assert result["leakage_share_e"] == 0.0
+    assert result["channel_noise_e"] == pytest.approx(result["enc_e"])
+
+
+def test_noise_post_source_follower_lane(tmp_path):
+    case = load_generator()
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "noise_typical", folder)
+    add_devices(folder)
+    completed = run_post("noise_post", folder)
+    assert completed.returncode == 0, completed.stderr
+    result = figures(completed.stdout)
+
+    cnode, gain = case["SF_CNODE"], case["SF_GAIN"]
+    conversion = gain * case["CDS_GAIN"] / cnode
+    power = weighted_pole(case["SF_WHITE_PSD"], case["SF_POLE"],
+                          case["CDS_T"])
+    weighted = math.sqrt(power) / conversion / CHARGE
+    ktc = (math.sqrt(BOLTZMANN * (case["TEMP_C"] + ZERO_C) / case["C_CDS"])
+           / gain * cnode / CHARGE)
+    assert result["sf_cnode_ff"] == pytest.approx(550.0, rel=1e-5)
+    assert result["sf_gain_ramp"] == pytest.approx(0.7, rel=1e-5)
+    assert result["sf_cds_gain_ramp"] == pytest.approx(2.0, rel=1e-5)
+    assert result["sf_conversion_uv_per_e"] == pytest.approx(
+        conversion * CHARGE * 1e6, rel=1e-5)
+    assert result["sf_column_uv_per_e"] == pytest.approx(
+        conversion * case["BUF_GAIN"] * CHARGE * 1e6, rel=1e-5)
+    assert result["sf_enc_weighted_e"] == pytest.approx(weighted, rel=1e-4)
+    assert result["sf_enc_ktc_e"] == pytest.approx(ktc, rel=1e-5)
+    assert result["sf_enc_e"] == pytest.approx(math.hypot(weighted, ktc),
+                                               rel=1e-4)
+    assert result["sf_input_share_e"] == pytest.approx(weighted, rel=1e-4)
+    assert result["noise_saving"] == pytest.approx(
+        result["sf_enc_e"] / result["enc_e"], rel=2e-5)
+    assert result["noise_saving"] > 1.0
 
 
 def test_noise_post_garbled_case():
@@ -187,6 +247,22 @@ def replace_line(number, text):
 
 NOISE_FAULTS = {
     "missing psd":       ("noise_psd.txt", None),
+    "missing sf psd":    ("noise_psd_sf.txt", None),
+    "missing sf ramp":   ("noise_ramp_sf.txt", None),
+    "missing sf double ramp": ("noise_ramp_double_sf.txt", None),
+    "missing deck":      ("run.sp", None),
+    "deck without cds":  ("run.sp",
+                          lambda text: text.replace("cuna_cds", "cuna_cds2")),
+    "missing sf column": ("noise_ramp_sf.txt",
+                          lambda text: text.replace("v_sf", "v_csc", 1)),
+    "missing col column": ("noise_ramp.txt",
+                           lambda text: text.replace("v_col", "v_cds", 1)),
+    "sf lane with csc signs": ("noise_ramp_sf.txt",
+                               lambda text: text.replace("v_out", "v_tmp", 1)
+                                                .replace("v_node", "v_out", 1)
+                                                .replace("v_tmp", "v_node", 1)),
+    "garbled sf psd":    ("noise_psd_sf.txt",
+                          replace_line(40, " 2.5e+00 4e-4 1e-4\n")),
     "missing ramp":      ("noise_ramp.txt", None),
     "missing double ramp": ("noise_ramp_double.txt", None),
     "ramps swapped":     ("noise_params.txt",

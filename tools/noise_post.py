@@ -1,105 +1,299 @@
 # ---------------------------------------------------------------------------
-# noise_post.py  Noise bench figures in electrons
+# noise_post.py  Noise bench figures in electrons, CSC and SF lanes
 # ---------------------------------------------------------------------------
 
+import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from tools.cds_noise import (CHARGE, enc_electrons, ktc_electrons,
                              total_electrons, weighted_output_noise)
 from tools.noise_shares import check_sum, device_shares, write_table
 from tools.ramp import node_capacitance, slope_fit
-from tools.readers import post_main, read_values, read_wrdata
+from tools.readers import InputError, post_main, read_values, read_wrdata
+from tools.subcircuits import deck_text, gated_mosfets, subcircuits
 
 PARAMETERS = ("photocurrent_a", "photocurrent_double_a", "ramp_t0_s",
               "ramp_t1_s", "cds_t_s", "f1_hz", "f2_hz", "c_cds_f", "temp_c")
-RAMPS      = ("noise_ramp.txt", "noise_ramp_double.txt")
+DECK       = "run.sp"
 
-# The node falls, the CSC output rises and the CDS output falls
-NODE_SIGN = -1
-CSC_SIGN  = +1
-OUT_SIGN  = -1
+# The CDS stage's switches; its other MOSFETs are the OTA's
+SWITCH_PORTS = ("shr", "shr_n", "shs", "shs_n")
+
+# Power that the other lane's devices may put at a lane's output, against
+# the lane's own. The lanes share only ideal sources, so it is zero.
+FOREIGN_TOLERANCE = 1e-6
+
+
+# ---------------------------------------------------------------------------
+# Lanes
+# ---------------------------------------------------------------------------
+
+def is_sf_device(instance):
+    """Devices of the SF lane: its channel and the bench parts named _sf."""
+    return instance.startswith("xsf.") or instance.endswith("_sf")
+
+
+@dataclass(frozen=True)
+class Lane:
+    label: str
+    sf: bool
+    stage: str              # ramp column of the input cell's output
+    signs: tuple            # node, stage, CDS output and column slopes
+    ramps: tuple
+    psd: str
+    devices: str
+    table: str
+    cell: str               # input cell and its instance path
+    cell_path: str
+    cds_path: str
+    detector: str
+
+    def owns(self, instance):
+        return is_sf_device(instance) == self.sf
+
+
+# The CSC output rises as the node falls, and the CDS inverts; the follower
+# falls with the node, so its CDS output and column rise
+CSC = Lane(label="CSC", sf=False, stage="v_csc", signs=(-1, +1, -1, -1),
+           ramps=("noise_ramp.txt", "noise_ramp_double.txt"),
+           psd="noise_psd.txt", devices="noise_devices.txt",
+           table="noise_shares.txt", cell="cuna_csc",
+           cell_path="xch.xlane.xcsc", cds_path="xch.xlane.xcds",
+           detector="xdleak")
+SF  = Lane(label="SF", sf=True, stage="v_sf", signs=(-1, -1, +1, +1),
+           ramps=("noise_ramp_sf.txt", "noise_ramp_double_sf.txt"),
+           psd="noise_psd_sf.txt", devices="noise_devices_sf.txt",
+           table="noise_shares_sf.txt", cell="cuna_sf",
+           cell_path="xsf.xlane.xsf", cds_path="xsf.xlane.xcds",
+           detector="xdleak_sf")
+LANES = (CSC, SF)
+
+
+@dataclass(frozen=True)
+class LaneNoise:
+    enc: float
+    weighted: float
+    ktc: float
+    cnode: float
+    gain: float
+    cds_gain: float
+    conversion: float       # V/C at the CDS output
+    column: float           # V/C at the column
+    top_share: float
+    input_share: float
+    ota_share: float
+    leakage_share: float
+    other_share: float
+
+
+# ---------------------------------------------------------------------------
+# Ramps
+# ---------------------------------------------------------------------------
+
+def _direction(sign):
+    return "fall" if sign < 0 else "rise"
 
 
 def _slope(time, values, t0, t1, name, expected_sign):
     slope, _ = slope_fit(time, values, t0, t1)
     if slope == 0.0 or (slope > 0) != (expected_sign > 0):
-        direction = "fall" if expected_sign < 0 else "rise"
         raise ValueError(f"{name} slope is {slope:.6g} V/s, "
-                         f"but it should {direction}")
+                         f"but it should {_direction(expected_sign)}")
     return slope
 
 
 def _check_step(name, slope, expected_sign):
     if slope == 0.0 or (slope > 0) != (expected_sign > 0):
-        direction = "fall" if expected_sign < 0 else "rise"
         raise ValueError(f"{name} slope grows by {slope:.6g} V/s with the "
-                         f"second ramp, but it should {direction} faster")
+                         f"second ramp, but it should "
+                         f"{_direction(expected_sign)} faster")
 
 
-def measure(folder):
+def ramp_steps(folder, lane, t0, t1):
+    """Slopes that the second ramp's extra photocurrent alone adds, so that
+    a current flowing in both ramps cancels."""
+    columns = ("v_node", lane.stage, "v_out", "v_col")
+    slopes = []
+    for name in lane.ramps:
+        ramp = read_wrdata(Path(folder) / name, ("time", *columns))
+        slopes.append([_slope(ramp["time"], ramp[column], t0, t1,
+                              f"{lane.label} {column}", sign)
+                       for column, sign in zip(columns, lane.signs)])
+    steps = [double - single for single, double in zip(*slopes)]
+    for column, step, sign in zip(columns, steps, lane.signs):
+        _check_step(f"{lane.label} {column}", step, sign)
+    return steps
+
+
+# ---------------------------------------------------------------------------
+# Share groups
+# ---------------------------------------------------------------------------
+
+def _group(lane, name, instances, by_instance):
+    if not instances:
+        raise InputError(f"{lane.label} lane: the netlist gives no {name}")
+    missing = [instance for instance in instances
+               if instance not in by_instance]
+    if missing:
+        raise InputError(f"{lane.label} lane: no noise share for the {name} "
+                         f"{', '.join(missing[:4])}")
+    return math.sqrt(sum(by_instance[instance] ** 2
+                         for instance in instances))
+
+
+def share_groups(lane, shares, cells):
+    """Input device, CDS OTA, detector leakage and the lane's other
+    devices, in e-."""
+    by_instance = {share.instance: share.electrons for share in shares}
+    if lane.cell not in cells:
+        raise InputError(f"netlist has no subcircuit {lane.cell}")
+    input_port = cells[lane.cell].ports[0]
+    inputs = [f"{lane.cell_path}.{path}"
+              for path in gated_mosfets(cells, lane.cell, (input_port,))]
+    ota = [f"{lane.cds_path}.{path}"
+           for path in gated_mosfets(cells, "cuna_cds", SWITCH_PORTS,
+                                     exclude=True)]
+    grouped = set(inputs) | set(ota) | {lane.detector}
+    other = math.sqrt(sum(share.electrons ** 2 for share in shares
+                          if share.instance not in grouped))
+    return (_group(lane, "input device", inputs, by_instance),
+            _group(lane, "CDS OTA", ota, by_instance),
+            _group(lane, "detector", [lane.detector], by_instance),
+            other)
+
+
+def own_shares(lane, shares):
+    own = [share for share in shares if lane.owns(share.instance)]
+    if not own:
+        raise InputError(f"{lane.label} lane: no device of its own in "
+                         f"{lane.devices}")
+    own_power = sum(share.electrons ** 2 for share in own)
+    foreign_power = sum(share.electrons ** 2 for share in shares
+                        if not lane.owns(share.instance))
+    if foreign_power > FOREIGN_TOLERANCE * own_power:
+        raise ValueError(f"{lane.label} lane: the other lane's devices put "
+                         f"{math.sqrt(foreign_power):.4g} e- at its output")
+    return own
+
+
+# ---------------------------------------------------------------------------
+# One lane
+# ---------------------------------------------------------------------------
+
+def measure_lane(folder, lane, params, cells):
     folder = Path(folder)
-    table = folder / "noise_shares.txt"
-    table.unlink(missing_ok=True)
-    params = read_values(folder / "noise_params.txt", PARAMETERS)
-    spectrum = read_wrdata(folder / "noise_psd.txt",
-                           ("frequency", "onoise_spectrum"))
-    ramps = [read_wrdata(folder / name, ("time", "v_node", "v_csc", "v_out"))
-             for name in RAMPS]
-
-    # Slopes of both ramps. Their differences belong to the extra
-    # photocurrent alone, so a current that flows in both cancels.
     t0 = params["ramp_t0_s"]
     t1 = params["ramp_t1_s"]
-    slopes = []
-    for ramp in ramps:
-        time = ramp["time"]
-        slopes.append((_slope(time, ramp["v_node"], t0, t1, "v_node", NODE_SIGN),
-                       _slope(time, ramp["v_csc"], t0, t1, "v_csc", CSC_SIGN),
-                       _slope(time, ramp["v_out"], t0, t1, "v_out", OUT_SIGN)))
-    node_slope, csc_slope, out_slope = (double - single for single, double
-                                        in zip(*slopes))
+    node_slope, stage_slope, out_slope, column_slope = \
+        ramp_steps(folder, lane, t0, t1)
     current = params["photocurrent_double_a"] - params["photocurrent_a"]
     if current <= 0.0:
         raise ValueError(f"the second ramp's photocurrent is not larger "
                          f"({params['photocurrent_double_a']:.6g} A)")
-    _check_step("v_node", node_slope, NODE_SIGN)
-    _check_step("v_csc", csc_slope, CSC_SIGN)
-    _check_step("v_out", out_slope, OUT_SIGN)
 
     # gains and node capacitance
     duration = t1 - t0
+    node_sign, _, out_sign, column_sign = lane.signs
     cnode = node_capacitance(current, duration, node_slope * duration,
-                             expected_sign=NODE_SIGN)
-    csc_gain = abs(csc_slope / node_slope)
-    cds_gain = abs(out_slope / csc_slope)
+                             expected_sign=node_sign)
+    gain = abs(stage_slope / node_slope)
+    cds_gain = abs(out_slope / stage_slope)
     conversion = 1.0 / node_capacitance(current, duration,
                                         out_slope * duration,
-                                        expected_sign=OUT_SIGN)
+                                        expected_sign=out_sign)
+    column = 1.0 / node_capacitance(current, duration,
+                                    column_slope * duration,
+                                    expected_sign=column_sign)
 
     # weighted noise and kT/C
+    spectrum = read_wrdata(folder / lane.psd, ("frequency", "onoise_spectrum"))
     vrms = weighted_output_noise(spectrum["frequency"],
                                  spectrum["onoise_spectrum"] ** 2,
                                  params["cds_t_s"],
                                  params["f1_hz"], params["f2_hz"])
     weighted = enc_electrons(vrms, conversion)
-    ktc = ktc_electrons(params["temp_c"], params["c_cds_f"], csc_gain, cnode)
+    ktc = ktc_electrons(params["temp_c"], params["c_cds_f"], gain, cnode)
 
-    # device shares of the weighted noise
-    shares = device_shares(folder / "noise_devices.txt", params["cds_t_s"],
-                           params["f1_hz"], params["f2_hz"], conversion)
+    # device shares of the weighted noise, the lane's own devices only
+    shares = own_shares(lane, device_shares(folder / lane.devices,
+                                            params["cds_t_s"],
+                                            params["f1_hz"], params["f2_hz"],
+                                            conversion))
     check_sum(shares, weighted)
-    write_table(table, shares, weighted)
+    input_share, ota_share, leakage_share, other_share = \
+        share_groups(lane, shares, cells)
 
+    result = LaneNoise(enc=total_electrons(weighted, ktc), weighted=weighted,
+                       ktc=ktc, cnode=cnode, gain=gain, cds_gain=cds_gain,
+                       conversion=conversion, column=column,
+                       top_share=shares[0].electrons, input_share=input_share,
+                       ota_share=ota_share, leakage_share=leakage_share,
+                       other_share=other_share)
+    return result, shares
+
+
+def channel_noise(lane_noise):
+    """The noise row less the bench detector's leakage, in quadrature."""
+    enc, leakage = lane_noise.enc, lane_noise.leakage_share
+    if not 0.0 <= leakage <= enc:
+        raise ValueError(f"detector share {leakage:.6g} e- does not fit in "
+                         f"the noise row's {enc:.6g} e-")
+    return math.sqrt(enc ** 2 - leakage ** 2)
+
+
+# ---------------------------------------------------------------------------
+# Both lanes
+# ---------------------------------------------------------------------------
+
+def measure(folder):
+    folder = Path(folder)
+    for lane in LANES:
+        (folder / lane.table).unlink(missing_ok=True)
+    params = read_values(folder / "noise_params.txt", PARAMETERS)
+    cells = subcircuits(deck_text(folder / DECK), folder / DECK)
+
+    results = {}
+    tables = {}
+    for lane in LANES:
+        results[lane.label], tables[lane] = measure_lane(folder, lane,
+                                                         params, cells)
+    csc, sf = results["CSC"], results["SF"]
+    channel = channel_noise(csc)
+    for lane, shares in tables.items():
+        write_table(folder / lane.table, shares, results[lane.label].weighted)
+
+    uv_per_e = CHARGE * 1e6
     return [
-        ("enc_e",               total_electrons(weighted, ktc)),
-        ("enc_weighted_e",      weighted),
-        ("enc_ktc_e",           ktc),
-        ("cnode_ff",            cnode * 1e15),
-        ("csc_gain_ramp",       csc_gain),
-        ("cds_gain_ramp",       cds_gain),
-        ("conversion_uv_per_e", conversion * CHARGE * 1e6),
-        ("noise_top_share_e",   shares[0].electrons),
+        ("enc_e",                  csc.enc),
+        ("enc_weighted_e",         csc.weighted),
+        ("enc_ktc_e",              csc.ktc),
+        ("cnode_ff",               csc.cnode * 1e15),
+        ("csc_gain_ramp",          csc.gain),
+        ("cds_gain_ramp",          csc.cds_gain),
+        ("conversion_uv_per_e",    csc.conversion * uv_per_e),
+        ("noise_top_share_e",      csc.top_share),
+        ("column_uv_per_e",        csc.column * uv_per_e),
+        ("input_share_e",          csc.input_share),
+        ("ota_share_e",            csc.ota_share),
+        ("leakage_share_e",        csc.leakage_share),
+        ("other_share_e",          csc.other_share),
+        ("channel_noise_e",        channel),
+        ("sf_enc_e",               sf.enc),
+        ("sf_enc_weighted_e",      sf.weighted),
+        ("sf_enc_ktc_e",           sf.ktc),
+        ("sf_cnode_ff",            sf.cnode * 1e15),
+        ("sf_gain_ramp",           sf.gain),
+        ("sf_cds_gain_ramp",       sf.cds_gain),
+        ("sf_conversion_uv_per_e", sf.conversion * uv_per_e),
+        ("sf_noise_top_share_e",   sf.top_share),
+        ("sf_column_uv_per_e",     sf.column * uv_per_e),
+        ("sf_input_share_e",       sf.input_share),
+        ("sf_ota_share_e",         sf.ota_share),
+        ("sf_leakage_share_e",     sf.leakage_share),
+        ("sf_other_share_e",       sf.other_share),
+        ("noise_saving",           sf.enc / csc.enc),
     ]
 
 

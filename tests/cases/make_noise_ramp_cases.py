@@ -27,6 +27,15 @@ CDS_GAIN     = 2.0          # V/V, inverting
 V_RESET      = 1.0          # V at the integration node
 V_CSC0       = 0.5          # V
 V_CM         = 1.2          # V
+V_COL0       = 1.0          # V
+BUF_GAIN     = 0.85         # V/V
+
+# Source-follower lane of the noise bench
+SF_CNODE     = 0.55e-12     # F
+SF_GAIN      = 0.7          # V/V
+V_SF0        = 0.9          # V
+SF_WHITE_PSD = 4.0e-8       # V^2/Hz at its CDS output
+SF_POLE      = 2e5          # Hz
 
 NOISE_T0     = 6e-6         # s
 NOISE_T1     = 26e-6        # s
@@ -45,6 +54,23 @@ COL_WINDOW   = 20e-6        # s to reach 1% INL
 # Quadratic bend of the column that puts 1% INL exactly at COL_WINDOW, from
 # INL = b T^2 / 6 / (a T + b T^2) for v = a t + b t^2 fitted over [0, T]
 COL_BEND     = 0.01 * COL_SLOPE / (COL_WINDOW * (1 / 6 - 0.01))   # V/s^2
+
+
+# The run's deck, with its cells inline as the model bench writes it
+DECK = """* run at ff, 1.9 V, 85 C
+.include /nokit/models/corners/ff.spice
+.subckt cuna_csc in out vdd vss
+XM1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=1 nf=8
+.ends cuna_csc
+.subckt cuna_sf in out sel vbsf vdd vss
+XMF vdd in out vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2
+.ends cuna_sf
+.subckt cuna_cds in out fb shr shr_n shs shs_n vcm vbota vbcas vdd vss
+X5 foldl vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X8 a shs in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+.ends cuna_cds
+.end
+"""
 
 
 # ---------------------------------------------------------------------------
@@ -89,15 +115,30 @@ def make_noise(folder):
     write_wrdata(folder / "noise_psd.txt",
                  {"frequency": frequency, "onoise_spectrum": onoise})
 
+    onoise = np.sqrt(SF_WHITE_PSD / (1 + (frequency / SF_POLE) ** 2))
+    write_wrdata(folder / "noise_psd_sf.txt",
+                 {"frequency": frequency, "onoise_spectrum": onoise})
+    (folder / "run.sp").write_text(DECK)
+
     time = np.linspace(0.0, 30e-6, 1501)
-    for name, current in (("noise_ramp.txt", PHOTOCURRENT + STRAY),
-                          ("noise_ramp_double.txt", 2 * PHOTOCURRENT + STRAY)):
+    for suffix, current in (("", PHOTOCURRENT + STRAY),
+                            ("_double", 2 * PHOTOCURRENT + STRAY)):
         v_node = node_ramp(time, NOISE_T0, current)
         v_csc = V_CSC0 - CSC_GAIN * (v_node - V_RESET)
         v_out = V_CM - CDS_GAIN * (v_csc - V_CSC0)
-        write_wrdata(folder / name,
+        v_col = V_COL0 + BUF_GAIN * (v_out - V_CM)
+        write_wrdata(folder / f"noise_ramp{suffix}.txt",
                      {"time": time, "v_node": v_node, "v_csc": v_csc,
-                      "v_out": v_out})
+                      "v_out": v_out, "v_col": v_col})
+
+        v_node = V_RESET - current / SF_CNODE * np.clip(time - NOISE_T0,
+                                                       0.0, None)
+        v_sf = V_SF0 + SF_GAIN * (v_node - V_RESET)
+        v_out = V_CM - CDS_GAIN * (v_sf - V_SF0)
+        v_col = V_COL0 + BUF_GAIN * (v_out - V_CM)
+        write_wrdata(folder / f"noise_ramp{suffix}_sf.txt",
+                     {"time": time, "v_node": v_node, "v_sf": v_sf,
+                      "v_out": v_out, "v_col": v_col})
 
     write_values(folder / "noise_params.txt", {
         "photocurrent_a": PHOTOCURRENT,

@@ -37,6 +37,9 @@ The signal path runs left to right, with the sequencer's controls above it.
 | cuna_lane     | cells/cuna_lane.spice    | One channel's signal path with kit inverters driving each switch |
 | cuna_channel  | cells/cuna_channel.spice | cuna_bias and one cuna_lane                                     |
 | cuna_column32 | cells/cuna_column32.spice | cuna_bias, 32 cuna_lane and the address decoder                |
+| cuna_sf       | cells/cuna_sf.spice      | Source-follower reference cell for the noise comparison only    |
+| cuna_sf_lane  | cells/cuna_sf_lane.spice | cuna_lane with cuna_sf in place of cuna_csc                     |
+| cuna_sf_channel | cells/cuna_sf_channel.spice | cuna_bias and one cuna_sf_lane                               |
 | cuna_seq      | rtl/cuna_seq.sv          | Frame sequencer                                                 |
 | cuna_channel  | model/cuna_channel.sv    | Real-number model of one channel                                |
 

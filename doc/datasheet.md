@@ -70,6 +70,9 @@ The blocks are listed in the table below, one file each.
 | cuna_lane      | cells/cuna_lane.spice       | Signal path of one channel with its switch drivers         |
 | cuna_channel   | cells/cuna_channel.spice    | cuna_bias and one cuna_lane                                |
 | cuna_column32  | cells/cuna_column32.spice   | cuna_bias, 32 cuna_lane and the address decoder            |
+| cuna_sf        | cells/cuna_sf.spice         | Source-follower reference cell, noise comparison only (section 10) |
+| cuna_sf_lane   | cells/cuna_sf_lane.spice    | cuna_lane with cuna_sf in place of cuna_csc                |
+| cuna_sf_channel | cells/cuna_sf_channel.spice | cuna_bias and one cuna_sf_lane                            |
 | cuna_seq       | rtl/cuna_seq.sv             | Frame sequencer                                            |
 | cuna_channel   | model/cuna_channel.sv       | Real-number model of one channel                           |
 
@@ -483,3 +486,42 @@ model's other figures.
 The corner crossings that the ranges allow (ss at 1.9 V, ff at 1.7 V, and
 passives high against fast transistors and low against slow ones) are run
 by `make crossings` and recorded in doc/crossings.md.
+
+## 10 Against the source-follower cell
+
+The CSC replaces the source-follower unit cell that readout groups use
+today. A follower's gain is below one, so the column kT/C and the noise of
+the CDS stage reach the input at full weight, while the CSC's gain of about
+40 divides them. The measurements of the cited paper (Common Source Cascode
+Amplifiers for Integrating IR-FPA Applications, abstract and measurement
+results) showed substantially lower input-referred noise for its CSC cells
+than for its followers.
+
+The noise bench (benches/noise.sp) therefore carries a second lane beside
+the CSC channel. In cuna_sf_channel the cell cuna_sf takes the place of
+cuna_csc ahead of the same cuna_reset, cuna_cds, cuna_buf and 2 pF column,
+with its own cuna_bias and its own detector of the same photocurrent,
+0.5 pF and leakage diode, and both lanes are driven by the same bench
+levels. The cell is a native NMOS follower of W/L = 10/0.9 at 5 uA, the size
+and current of a unit cell's follower, with a transmission-gate row select
+driven by shs and a sink copied from vbsf. It is a reference for this
+comparison and not a mode of the channel. Each lane has its own .noise
+analysis at its own CDS output, weighted and referred to its own node as the
+noise row is, with the CDS kT/C over its own gain, and its own conversion
+from the two ramps of the bench.
+
+The SF cell is not drawn. It is simulated from its schematic with estimated
+wire loads, while the CSC's integration node carries the wiring capacitance
+of its extracted layout, which favours the SF lane slightly.
+
+The table below gives both lanes at each corner. The shares are grouped
+into the input device (the CSC's M1 fingers, or the follower), the CDS kT/C
+over the lane's gain, the CDS OTA, the bench detector's leakage and the
+lane's other devices. The SF lane's other devices are mostly its sink and
+the vbsf diode and mirrors that bias it, which have no filter. The
+noise_saving row holds the ratio to at least 3 at every corner, sf_noise
+prints the SF lane's noise with no limit, and channel_noise holds the CSC
+lane's noise row less the detector's leakage share to 45 e- at every corner.
+
+<!-- generated: lanes -->
+<!-- end of generated: lanes -->
