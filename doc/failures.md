@@ -371,3 +371,61 @@ higher, so the rise may be a level shift between those two frames rather
 than a slower settling of the CSC. Its cause was not isolated further. The row is met with 40% margin, and a stiffer string (twice the
 current) read 6.8 e-, so the string was kept.
 
+
+## 35 Slower CSC output pole
+
+The white shares of the CSC (M1, XRD, XRS and M3's thermal part) are
+integrated over the output time constant, so a MIM load on the CSC output
+was tried first. On the schematic at commit 3a6a4f9, with 1, 2 and 4 pF
+added, the channel's noise at ff_85C_1v90 (the noise row less the bench
+detector's leakage share in quadrature) fell from 71.5 e- to 63.6, 58.6 and
+53.2 e-. The output time constant at ss_n40C_1v70 rose from 0.77 us to 1.45
+and 2.17 us with 2 and 4 pF, and the settle bench there read 37.8 e- and
+74.8 e- against the 10 e- limit. Settle cannot be lengthened to cover it,
+because the photocharge of the Settle cycles comes before the clamp opens
+and takes part of the CSC's range. At tint = 4 three Settle cycles already
+add three quarters of full scale, and full_scale_short read 44,055 e- at ss,
+so four cycles would leave about 38,500 e- and five about 34,300 e-, under
+the 36,000 e- of the row. The load on its own can therefore grow only as far
+as the settle residue at ss allows, about 0.3 pF, which read 9.6 e-.
+
+## 36 Load degeneration doubled
+
+XRD at twice its length (0.34 V across it), with the bias generator's copies
+XRDB and XRDR doubled and XRG shortened to 386 um to bring the gain back
+near 40, read 65.1 e- at ff_85C_1v90, 41.9 e- at ss_n40C_1v70 and 53.0 e- at
+tt_27C_1v80 for the channel on the schematic. The settle bench at ss read
+22.1 e- (limit 10 e-), the ramp bench's swing at ff fell to 0.639 V against
+the goal of 0.66 V, and the ramp at tint = 4 reached the end of its fit
+window at ss and ff before 1% INL. The change was dropped.
+
+## 37 More current in M1
+
+The load bias copy in cuna_bias (XMP1, XMP2) was widened 1.4 times, with RS
+shortened 1.3 times and XRD 1.4 times, so that gm1 RS and the drop across
+XRD would hold. M1's current rose by only 17% (23.7 to about 28 uA at
+ff_85C_1v90), since vrst is set by the replica, and the channel read
+77.0 e- at ff against 71.5 e- before, because the shorter XRD raised the
+load's current noise more than M1's gm rose. More gm at M1's present
+density needs a wider M1, and the gate would add to the 740 fF node, in
+which noise in electrons scales. The change was dropped.
+
+## 38 Lower source degeneration, with the output load
+
+With the output time constant held, the white shares follow the
+input-referred density 4kT (gamma/gm1 + RS + Gload/Gm^2). Halving RS, with XRG
+shortened to hold the gain and 0.9 pF on the output to bring the time
+constant back, read 63.7 e- at ff_85C_1v90 on the schematic, but the ratio
+error at tint = 4 at ss_n40C_1v70 rose to 2.25% (limit 2%), since the gain
+then climbs along the swing. RS at 25 um read 64.6 e- and 1.85%. RS at
+30 um (about 0.4/gm1), XRG at 350 um and a 16 x 16 um MIM load (0.52 pF),
+with the replica's RS and XRG copies changed alike, were kept. Extracted,
+at commit f4d0d71, the channel reads 67.8 e- at ff and 55.4 e- at tt, the
+settle bench 6.6 e- at ss and the ratio error at tint = 4 1.25% at ss. A
+0.65 pF load read 66.8 e- at ff but left the settle residue at 8.9 e-,
+within 11% of its limit.
+
+The channel stays above 45 e- at ff. At a fixed output time constant, M1's
+own thermal and flicker shares come to 42.5 e- at ff (37.5 and 20.4 e-),
+which leaves 15 e- in quadrature for XRD (31.5 e-), RS (21.8 e-), M3 and the
+CDS OTA together.
