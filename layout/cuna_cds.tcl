@@ -7,33 +7,41 @@
 # ------------------------------------------------------------------------------
 # One row, left to right. Each entry: name, device, finger width, length,
 # fingers, nets of the diffusion stripes from the left, nets of the gates.
-# The input pair is one six-finger device in the order dummy A B B A dummy
-# (A is XM1, B is XM2), with the tail on the stripes between A and B.
+# The input pair is one eighteen-finger device, a dummy at each end around
+# four groups of A B B A (A is XM1, B is XM2), with the tail on the stripes
+# between A and B.
 
-set nmos_row {
-    XSIN  nfet_01v8_lvt 1    0.35 1 {a in}                                    {shs}
-    XSCN  nfet_01v8     0.5  0.15 1 {sum fb}                                  {shr}
-    XMB3  nfet_01v8     0.5  8    1 {vbpc vss}                                {vbcas}
-    XMB6  nfet_01v8     0.5  3    1 {vbnc vss}                                {vbnc}
-    XMB1  nfet_01v8     1    2    1 {vbp vss}                                 {vbota}
-    XMT1  nfet_01v8     2    2    1 {tail vss}                                {vbota}
-    XM12  nfet_01v8     4    0.5  6 {foldl foldl tail foldr tail foldl foldl} {vss vcm sum sum vcm vss}
-    XMT2  nfet_01v8     2    2    1 {tail vss}                                {vbota}
-    XMN3  nfet_01v8     2    0.5  1 {mirr sinkl}                              {vbnc}
-    XMN1  nfet_01v8     2    1    1 {sinkl vss}                               {mirr}
-    XMN2  nfet_01v8     2    1    1 {sinkr vss}                               {mirr}
-    XMN4  nfet_01v8     2    0.5  1 {out sinkr}                               {vbnc}
-}
+set pair_stripes {foldl foldl tail foldr tail foldl tail foldr tail foldl
+                  tail foldr tail foldl tail foldr tail foldl foldl}
+set pair_gates   {vss vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vss}
+
+set nmos_row [list \
+    XSIN  nfet_01v8_lvt 1    0.35 1  {a in}                {shs}   \
+    XSCN  nfet_01v8     0.5  0.15 1  {sum fb}              {shr}   \
+    XMB3  nfet_01v8     0.5  8    1  {vbpc vss}            {vbcas} \
+    XMB6  nfet_01v8     0.5  4    1  {vbnc vss}            {vbnc}  \
+    XMB1  nfet_01v8     2    2    1  {vbp vss}             {vbota} \
+    XMT1  nfet_01v8     2    2    1  {tail vss}            {vbota} \
+    XMT2  nfet_01v8     2    2    1  {tail vss}            {vbota} \
+    XMT3  nfet_01v8     2    2    1  {tail vss}            {vbota} \
+    XM12  nfet_01v8     7    1    18 $pair_stripes         $pair_gates \
+    XMT4  nfet_01v8     2    2    1  {tail vss}            {vbota} \
+    XMT5  nfet_01v8     2    2    1  {tail vss}            {vbota} \
+    XMN3  nfet_01v8     2    0.5  1  {mirr sinkl}          {vbnc}  \
+    XMN1  nfet_01v8     6    3    1  {sinkl vss}           {mirr}  \
+    XMN2  nfet_01v8     6    3    1  {sinkr vss}           {mirr}  \
+    XMN4  nfet_01v8     2    0.5  1  {out sinkr}           {vbnc}  \
+]
 set pmos_row {
-    XMP3  pfet_01v8     4    0.5  1 {mirr foldl}                              {vbpc}
-    XMP1  pfet_01v8     5    1    2 {foldl vdd foldl}                         {vbp vbp}
-    XMP2  pfet_01v8     5    1    2 {foldr vdd foldr}                         {vbp vbp}
-    XMP4  pfet_01v8     4    0.5  1 {out foldr}                               {vbpc}
-    XMB2  pfet_01v8     2    1    1 {vbp vdd}                                 {vbp}
-    XMB5  pfet_01v8     2    1    1 {vbnc vdd}                                {vbp}
-    XMB4  pfet_01v8     0.5  2    1 {vbpc vdd}                                {vbpc}
-    XSIP  pfet_01v8_lvt 1    0.35 1 {a in}                                    {shs_n}
-    XSCP  pfet_01v8     0.5  0.15 1 {sum fb}                                  {shr_n}
+    XMP3  pfet_01v8     4    0.5  2  {foldl mirr foldl}    {vbpc vbpc}
+    XMP1  pfet_01v8     5.5  2    3  {foldl vdd foldl vdd} {vbp vbp vbp}
+    XMP2  pfet_01v8     5.5  2    3  {foldr vdd foldr vdd} {vbp vbp vbp}
+    XMP4  pfet_01v8     4    0.5  2  {foldr out foldr}     {vbpc vbpc}
+    XMB2  pfet_01v8     5    2    1  {vbp vdd}             {vbp}
+    XMB5  pfet_01v8     5    4    1  {vbnc vdd}            {vbp}
+    XMB4  pfet_01v8     0.5  2    1  {vbpc vdd}            {vbpc}
+    XSIP  pfet_01v8_lvt 1    0.35 1  {a in}                {shs_n}
+    XSCP  pfet_01v8     0.5  0.15 1  {sum fb}              {shr_n}
 }
 
 # Channel tracks, nearest the row first
@@ -41,6 +49,9 @@ set gate_tracks  {vcm sum vbota vbnc mirr vbcas vbp vbpc shs shr shs_n shr_n}
 set drain_tracks {tail foldl foldr sinkl sinkr mirr vbnc vbp vbpc out vdd vss in a fb sum}
 
 set ports {in out fb shr shr_n shs shs_n vcm vbota vbcas vdd vss}
+
+# Side of the 4 pF OTA load
+set load_side 44.7
 
 # ---- Generators ---------------------------------------------------------------
 proc generate {cell device params} {
@@ -54,7 +65,7 @@ foreach {name device w l nf sd gates} [concat $nmos_row $pmos_row] {
     generate cuna_cds_[string tolower $name] $device [list w $w l $l nf $nf]
 }
 generate cuna_cds_cunit cap_mim_m3_1 {w 22.36 l 22.36}
-generate cuna_cds_cload cap_mim_m3_1 {w 16 l 16}
+generate cuna_cds_cload cap_mim_m3_1 [list w $load_side l $load_side]
 
 units microns
 load cuna_cds -silent
@@ -302,18 +313,21 @@ foreach net $gate_tracks {
 set link_x [expr {$vss_x - 1.2}]
 set port_x [expr {$link_x - 0.8 * [llength $shared] - 0.6}]
 
-set load_x [expr {$port_x - 12.0}]
-set load_y [expr {[drain_y [llength $drain_tracks]] + 9.0}]
+set load_half [expr {$load_side / 2.0}]
+set load_x [expr {$port_x - 4.0 - $load_half}]
+set load_y [expr {[drain_y [llength $drain_tracks]] + 1.0 + $load_half}]
 getcell cuna_cds_cload child 0 0 parent $load_x $load_y
 
-vertical m4 [expr {$load_x - 2}] [expr {$load_y - 7.7}] [track drain out] 1.0
-via3 [expr {$load_x - 2}] [track drain out]
-via2 [expr {$load_x - 2}] [track drain out]
-pin drain out [expr {$load_x - 2}]
-vertical m4 [expr {$load_x + 8.67}] [expr {$load_y - 8.0}] [track drain vss] 0.48
-via3 [expr {$load_x + 8.67}] [track drain vss]
-via2 [expr {$load_x + 8.67}] [track drain vss]
-pin drain vss [expr {$load_x + 8.67}]
+set top_x    [expr {$load_x - 2}]
+set bottom_x [expr {$load_x + $load_half + 0.67}]
+vertical m4 $top_x [expr {$load_y - $load_half + 0.3}] [track drain out] 1.0
+via3 $top_x [track drain out]
+via2 $top_x [track drain out]
+pin drain out $top_x
+vertical m4 $bottom_x [expr {$load_y - $load_half}] [track drain vss] 0.48
+via3 $bottom_x [track drain vss]
+via2 $bottom_x [track drain vss]
+pin drain vss $bottom_x
 
 # ------------------------------------------------------------------------------
 # Channels
