@@ -21,6 +21,8 @@ CDET    det   0  0.5p
 XDLEAK  0     det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 VIRAMP  iramp 0  {iramp}
 RIRAMP  iramp 0  1meg
+VQFS    qfs   0  {qfs_e}
+RQFS    qfs   0  1meg
 
 * A second ramp of the same current, on only in the second transient. The
 * conversion is taken from the difference of the two runs, because a current
@@ -126,6 +128,7 @@ let v_out = v(xsf.xlane.cds)
 let v_col = v(col_sf)
 wrdata noise_ramp_double_sf.txt v_node v_sf v_out v_col
 let photocurrent = v(iramp)[0]
+let full_scale = v(qfs)[0]
 let photocurrent_double = 2*photocurrent
 
 echo "photocurrent_a = $&photocurrent" > noise_params.txt
@@ -137,5 +140,6 @@ echo "f1_hz = 1" >> noise_params.txt
 echo "f2_hz = 10e6" >> noise_params.txt
 echo "c_cds_f = 2e-12" >> noise_params.txt
 echo "temp_c = $temp" >> noise_params.txt
+echo "full_scale_e = $&full_scale" >> noise_params.txt
 .endc
 .end

@@ -8,7 +8,8 @@ import shutil
 import numpy as np
 import pytest
 
-from tools.noise_post import LaneNoise, channel_noise, is_sf_device
+from tools.noise_post import (LaneNoise, channel_noise, dynamic_range,
+                              is_sf_device)
 from tools.readers import InputError
 from tools.subcircuits import deck_text, gated_mosfets, kit_devices, subcircuits
 
@@ -260,3 +261,14 @@ def test_reader_refuses_bad_netlists(tmp_path):
         subcircuits(".subckt a x\n.subckt b y\n.ends\n.ends\n")
     with pytest.raises(InputError, match="without"):
         subcircuits(".ends\n")
+
+
+def test_dynamic_range_is_full_scale_over_the_row():
+    lane = LaneNoise(enc=80.0, weighted=79.0, ktc=5.0, cnode=7e-13, gain=40.0,
+                     cds_gain=2.0, conversion=1e14, column=8e13,
+                     top_share=20.0, input_share=20.0, ota_share=10.0,
+                     leakage_share=40.0, other_share=5.0)
+    assert dynamic_range(36000.0, lane) == pytest.approx(450.0)
+    assert dynamic_range(18000.0, lane) == pytest.approx(225.0)
+    with pytest.raises(ValueError, match="full scale"):
+        dynamic_range(0.0, lane)

@@ -194,6 +194,8 @@ def test_noise_post_typical_case(tmp_path):
     assert result["ota_share_e"] == 0.0
     assert result["leakage_share_e"] == 0.0
     assert result["channel_noise_e"] == pytest.approx(result["enc_e"])
+    assert result["dynamic_range"] == pytest.approx(
+        case["FULL_SCALE_E"] / result["enc_e"], rel=1e-6)
 
 
 def test_noise_post_source_follower_lane(tmp_path):
@@ -278,6 +280,11 @@ NOISE_FAULTS = {
                           replace_line(700, "Note: timestep too small\n")),
     "missing parameter": ("noise_params.txt",
                           lambda text: text.replace("c_cds_f", "# c_cds_f")),
+    "missing full scale": ("noise_params.txt",
+                           lambda text: text.replace("full_scale_e", "# full_scale_e")),
+    "negative full scale": ("noise_params.txt",
+                            lambda text: text.replace("full_scale_e = 36000",
+                                                      "full_scale_e = -36000")),
     "garbled parameter": ("noise_params.txt",
                           lambda text: text.replace("temp_c = 85",
                                                     "temp_c = 85C")),

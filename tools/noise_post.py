@@ -15,7 +15,8 @@ from tools.readers import InputError, post_main, read_values, read_wrdata
 from tools.subcircuits import deck_text, gated_mosfets, subcircuits
 
 PARAMETERS = ("photocurrent_a", "photocurrent_double_a", "ramp_t0_s",
-              "ramp_t1_s", "cds_t_s", "f1_hz", "f2_hz", "c_cds_f", "temp_c")
+              "ramp_t1_s", "cds_t_s", "f1_hz", "f2_hz", "c_cds_f", "temp_c",
+              "full_scale_e")
 DECK       = "run.sp"
 
 # The CDS stage's switches; its other MOSFETs are the OTA's
@@ -234,6 +235,13 @@ def measure_lane(folder, lane, params, cells):
     return result, shares
 
 
+def dynamic_range(full_scale_e, lane_noise):
+    """Full-scale charge over the lane's noise row."""
+    if not math.isfinite(full_scale_e) or full_scale_e <= 0.0:
+        raise ValueError(f"full scale must be positive, got {full_scale_e}")
+    return full_scale_e / lane_noise.enc
+
+
 def channel_noise(lane_noise):
     """The noise row less the bench detector's leakage, in quadrature."""
     enc, leakage = lane_noise.enc, lane_noise.leakage_share
@@ -280,6 +288,7 @@ def measure(folder):
         ("leakage_share_e",        csc.leakage_share),
         ("other_share_e",          csc.other_share),
         ("channel_noise_e",        channel),
+        ("dynamic_range",          dynamic_range(params["full_scale_e"], csc)),
         ("sf_enc_e",               sf.enc),
         ("sf_enc_weighted_e",      sf.weighted),
         ("sf_enc_ktc_e",           sf.ktc),

@@ -44,6 +44,7 @@ WHITE_PSD    = 1.2e-10      # V^2/Hz at the CDS output
 POLE         = 5e3          # Hz
 C_CDS        = 2e-12        # F
 TEMP_C       = 85.0
+FULL_SCALE_E = 36000.0      # e-
 
 RAMP_T0      = 4e-6         # s
 RAMP_T1      = 30e-6        # s
@@ -150,6 +151,7 @@ def make_noise(folder):
         "f2_hz":          10e6,
         "c_cds_f":        C_CDS,
         "temp_c":         TEMP_C,
+        "full_scale_e":   FULL_SCALE_E,
     })
 
 

@@ -38,6 +38,7 @@ RAMP_T1      = 21e-6        # s
 CDS_T        = 20e-6        # s
 C_CDS        = 2e-12        # F
 TEMP_C       = 27.0
+FULL_SCALE_E = 36000.0      # e-
 
 # Output densities in V/sqrt(Hz)
 BODY_WHITE   = 1.2e-7       # resistor body, thermal
@@ -230,7 +231,8 @@ def write_case(folder, devices, sf_devices=None):
                             ("f1_hz",          1.0),
                             ("f2_hz",          10e6),
                             ("c_cds_f",        C_CDS),
-                            ("temp_c",         TEMP_C)):
+                            ("temp_c",         TEMP_C),
+                            ("full_scale_e",   FULL_SCALE_E)):
             stream.write(f"{name} = {value:.9g}\n")
 
 

@@ -429,3 +429,26 @@ The channel stays above 45 e- at ff. At a fixed output time constant, M1's
 own thermal and flicker shares come to 42.5 e- at ff (37.5 and 20.4 e-),
 which leaves 15 e- in quadrature for XRD (31.5 e-), RS (21.8 e-), M3 and the
 CDS OTA together.
+
+## 39 Flicker of the CDS OTA
+
+The CDS OTA's devices came to 26.0 e- at ff_85C_1v90 in the noise row
+(extracted, commit 3a6a4f9), mostly flicker of the pair (nfet 8/0.5) and the
+sinks (2/1). A larger pair and sinks alone (28/2 and 4/2) cut the flicker
+from 19.8 to 8.9 e- on the schematic, but the white part rose from 13.2 to
+15.5 e-, because the pair's gate capacitance raises the noise gain at high
+frequency, and ota_pm fell to 73.3 deg. A 20 uA tail with the 0.5 pF load
+read 12.9 e- with ota_pm at 63.0 deg, under the 66 deg goal, and 1.5 and 2 pF
+loads gave 12.3 and 11.9 e-, since half of the white noise lay above 3 MHz.
+The kept OTA has a 25 uA tail, a weak-inversion pair at 56/1 drawn as four
+ABBA groups with end dummies, fold sources at 16.5/2, sinks at 6/3 and a
+4 pF MIM load, which closes the loop near 6 MHz. Its share reads 9.6 e- at
+ff, 7.5 e- at tt and 5.9 e- at ss (extracted), and it costs 27 uW at
+tt_27C_1v80.
+
+## 40 Row select of the source-follower reference
+
+The source-follower reference lane first had an NMOS row select. At the
+follower's 1.3 V output at ff_85C_1v90 the switch sat near saturation and
+acted as a second follower, so the lane's gain fell to 0.43. A transmission
+gate, as in the column buffer, brings it to 0.82 to 0.84 at every corner.
