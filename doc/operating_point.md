@@ -48,29 +48,54 @@ Reset and Settle together last 7 us. Settle alone is 4.6 time constants at
 ss_n40C_1v70, which leaves 1.0% of the node's reset sample in the CDS
 difference.
 
+The CSC was then changed for noise (doc/failures.md, notes 35 to 38). RS is
+30 um long instead of 40 um (about 0.4/gm1), XRG 350 um instead of 470 um,
+and a 0.52 pF MIM load on the output joins C1 of the CDS stage, so the gain
+stays near 40 and the output time constant takes most of what Settle covers.
+The figures of the changed CSC below come from the csc bench on the
+schematic and the settle bench with the reset switch, CSC and CDS extracted,
+both from `signoff sim` at commit 329bc88. The table above was not
+regenerated.
+
+| Figure                              | tt_27C_1v80 | ss_n40C_1v70 | ff_85C_1v90 |
+|-------------------------------------|-------------|--------------|-------------|
+| CSC output after reset (V)          | 0.688       | 0.702        | 0.684       |
+| CSC gain at the reset point (V/V)   | 39.1        | 41.0         | 37.0        |
+| Gain below its peak at reset (%)    | 1.5         | 2.0          | 1.2         |
+| Miller gain, worst over the swing   | 1.03        | 1.07         | 0.97        |
+| Settling time constant (us)         | 0.66        | 0.81         | 0.55        |
+| Settle residue (e-)                 | 3.7         | 7.4          | 1.7         |
+
+Settle is now 3.7 time constants at ss_n40C_1v70 and leaves 2.5% of the
+node's reset sample.
+
 ## 2 Noise shares
 
 Each device's weighted share of the read noise is written by the noise
 bench's post step into noise_shares.txt. The five largest at each corner are
 listed below, from `signoff sim signoff/cuna.toml noise --schematic` at
-commit 72818da, because the extracted netlist renumbers the devices and
-splits M1 into its fingers. The extracted totals of the same commit are 59.7
-e- (tt), 47.5 e- (ss) and 86.9 e- (ff).
+commit 329bc88, because the extracted netlist renumbers the devices and
+splits M1 into its fingers. The extracted totals of the same commit are
+51.6 e- (tt), 40.9 e- (ss) and 77.6 e- (ff).
 
-| Rank | tt_27C_1v80, 59.4 e-  | ss_n40C_1v70, 47.1 e- | ff_85C_1v90, 85.4 e-   |
+| Rank | tt_27C_1v80, 51.7 e-  | ss_n40C_1v70, 40.9 e- | ff_85C_1v90, 75.8 e-   |
 |------|-----------------------|-----------------------|------------------------|
-| 1    | M1 35.9 (1/f 18.5)    | M1 28.1 (1/f 16.2)    | detector leakage 47.4  |
-| 2    | XRD 29.2              | XRD 22.6              | M1 43.9 (1/f 20.1)     |
-| 3    | XRS 22.7              | XRS 19.1              | XRD 36.0               |
-| 4    | M3 17.1 (1/f 4.1)     | M3 12.4 (1/f 3.3)     | XRS 26.3               |
-| 5    | detector leakage 12.2 | detector leakage 10.5 | M3 22.1 (1/f 5.1)      |
+| 1    | M1 34.6 (1/f 18.4)    | M1 27.2 (1/f 16.1)    | detector leakage 46.6  |
+| 2    | XRD 25.1              | XRD 19.4              | M1 41.1 (1/f 19.7)     |
+| 3    | XRS 18.7              | XRS 15.8              | XRD 30.3               |
+| 4    | M3 14.8 (1/f 3.7)     | M3 10.7 (1/f 2.9)     | XRS 21.0               |
+| 5    | detector leakage 12.3 | detector leakage 10.5 | M3 18.6 (1/f 4.5)      |
 
 Figures are in e- rms at the integration node. The detector leakage is the
 shot noise of the bench's leakage diode, which is part of the detector model
-and is counted in the row. At 85 C it is the largest single share. The load
-degeneration was made 1.25 times longer for the XRD share, which was the
-largest that the channel can change at ff_85C_1v90 after M1, and it brought
-the noise row there from 89.4 to 86.9 e-.
+and is counted in the row. At 85 C it is the largest single share. The CDS
+OTA's largest device, a half of its input pair, is 4.9 e- at tt and 5.9 e-
+at ff, against 12.7 e- at ff before its pair, fold sources and sinks were
+enlarged (note 39).
+
+Before these changes, at commit 72818da, the load degeneration was made 1.25
+times longer for the XRD share, and it brought the noise row at ff_85C_1v90
+from 89.4 to 86.9 e-.
 
 ## 3 Hold line follower
 
