@@ -15,6 +15,7 @@ include mk/crossings.mk
 include mk/tb.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/offset.mk
 
 all: rtl
 
