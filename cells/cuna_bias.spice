@@ -63,18 +63,20 @@ XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12 
 * String across the supply, the CDS reference at the top, 0.25 uA leaves at
 * the clamp tap. Its taps follow vdd, so the clamp level sits lower at 1.7 V,
 * where the cascode leaves less room at the top of the CSC swing.
+* vcm sets every channel's dark level directly, so the string is three times
+* the minimum width, for a third of its mismatch.
 * Each channel's vcm hold samples the top tap directly, with a time constant
 * near 0.7 us at ss_n40C_1v70. A follower there would add its offset to every
 * channel's dark level, and a filter made the first frame after Start-up lag
 * at ss.
-XRT   vdd   vcm   vss  sky130_fd_pr__res_high_po  w=0.35  l=165 $ vcm at two thirds of vdd
-XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=0.35  l=41 $ vcm 0.15 V above the clamp level
-XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=0.35  l=83 $ clamp level 0.3 V above the replica's target
-XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=0.35  l=207 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
+XRT   vdd   vcm   vss  sky130_fd_pr__res_high_po  w=1.05  l=495 $ vcm at two thirds of vdd
+XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=1.05  l=123 $ vcm 0.15 V above the clamp level
+XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=1.05  l=249 $ clamp level 0.3 V above the replica's target
+XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=1.05  l=621 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
 
 * Clamp gate: a copy of the clamp device conducting 0.25 uA at the clamp level
 XMCD  vclp  vclp  vtop  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32  l=0.5  nf=8  ad=4.6  as=5.8  pd=37  ps=46 $ same as the channel's clamp device
-XMN4  vclp  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5 l=8  nf=1  ad=0.15  as=0.15  pd=2    ps=2 $ about 0.25 uA
+XMN4  vclp  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1   l=16 nf=1  ad=0.29  as=0.29  pd=2.6  ps=2.6 $ about 0.25 uA, long for matching
 
 * Replica of the CSC at half current; its output X is held at vref0
 XM1R  d1r   vrst  s1r   s1r  sky130_fd_pr__pfet_01v8_lvt  w=35  l=1  nf=4  ad=5.8  as=7.2  pd=21  ps=27 $ half of M1, same finger
@@ -129,7 +131,7 @@ XMN6  vbota vbota vss   vss  sky130_fd_pr__nfet_01v8  w=2  l=2  nf=1  ad=0.58 as
 XMP8  vbcas vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=10 l=4  nf=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ 5 uA
 XMN7  vbcas vbcas vss   vss  sky130_fd_pr__nfet_01v8  w=0.5 l=4 nf=1  ad=0.15 as=0.15 pd=2    ps=2 $ OTA cascode reference
 XMP9  vbsf  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=10 l=4  nf=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 $ 5 uA
-XMN8  vbsf  vbsf  vss   vss  sky130_fd_pr__nfet_01v8  w=3  l=1  nf=1  ad=0.87 as=0.87 pd=6.6  ps=6.6 $ column sink reference, the sink runs at 3x
+XMN8  vbsf  vbsf  vss   vss  sky130_fd_pr__nfet_01v8  w=3  l=4  nf=1  ad=0.87 as=0.87 pd=6.6  ps=6.6 $ column sink reference, the sink runs at 3x; long, because the sink current sets the buffer's Vgs
 
 * ------------------------------------------------------------------------------
 * Filter on vcasp, bypassed while fast is high, and its follower
