@@ -50,7 +50,7 @@ def test_small_channel_devices():
         ["xch.xst.xmf", "xch.xst.xrl", "xch.xst.xcl"]
     assert [device.kind for device in devices] == \
         ["vt", "resistor", "capacitor"]
-    assert devices[0].size == (("w", "2.8"), ("l", "0.5"))
+    assert devices[0].size == (("w", "2.8"), ("l", "0.5"), ("nf", "2"))
     assert devices[1].size == (("w", "0.35"), ("l", "20"))
     assert logic == ["xch.xinv"]
 
@@ -97,7 +97,7 @@ def test_missing_include_fails(tmp_path):
 def test_sigma_deck_copies_each_size():
     devices, _ = channel_devices(SMALL / "channel.spice")
     deck = sigma_deck(devices, {"vt": 3, "resistor": 5, "capacitor": 2})
-    assert deck.count("sky130_fd_pr__nfet_03v3_nvt w=2.8 l=0.5") == 3
+    assert deck.count("sky130_fd_pr__nfet_03v3_nvt w=2.8 l=0.5 nf=2") == 3
     assert deck.count("sky130_fd_pr__res_high_po w=0.35 l=20") == 5
     assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=10 l=10") == 2
     assert "@m.xs0c2.msky130_fd_pr__nfet_03v3_nvt[delvto]" in deck

@@ -133,8 +133,10 @@ def _instance(line, where):
 
 def _size(kind, parameters, where):
     size = []
-    for name in ("w", "l"):
+    for name in ("w", "l", "nf"):
         if name not in parameters:
+            if name == "nf":
+                continue
             raise InputError(f"{where}: no {name}")
         try:
             value = float(parameters[name])
@@ -207,9 +209,9 @@ BANNER = "* " + "-" * 78
 def sigma_deck(devices, copies=COPIES):
     """Lone copies of every size, whose spread gives each size's sigma.
 
-    The kit's threshold mismatch depends on W and L alone, not on the
-    fingers. MOSFET copies are few, because every copy holds its own set of
-    the kit's binned models, about 0.45 MB each."""
+    The copies keep the fingers, because the kit picks a MOSFET's model bin
+    by the width of one finger. MOSFET copies are few, because every copy
+    holds its own set of the kit's binned models, about 0.45 MB each."""
     lines = ["CUNA mismatch sigma of each device size in the channel",
              BANNER,
              "* offset_sigma.sp  Kit mismatch of lone copies, one size a group",

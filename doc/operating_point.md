@@ -95,3 +95,72 @@ follower's output against its input at DC with the hold apart.
 | Phase margin, hold attached (deg)        | 125.4       | 99.9         | 100.8       |
 | Phase margin, hold apart (deg)           | 80.7        | 83.0         | 78.6        |
 | Offset (mV)                              | 2.7         | 2.4          | 3.4         |
+
+## 4 Offset shares
+
+The offset_sigma row is the spread of the second dark frame's level at the
+column over 20 mismatch samples. CDS removes the reset switch, the CSC and
+its biases from that level, so what remains is the CDS OTA's own offset, the
+column buffer's Vgs, the vcm reference and the bias currents behind them.
+
+Each device's share is the change of the dark level for a small step of the
+parameter that the kit varies for mismatch, times that parameter's sigma at
+the device's size. The steps are 2 mV of threshold for a MOSFET and 0.2% for
+a res_high_po or cap_mim_m3_1 body. The sigmas are the spread of lone copies
+of each size in the kit's mismatch model (160 copies of a MOSFET size, 800 of
+a resistor or capacitor size), so each is known to about 6%. The logic
+inverters that drive the switches are left out. `make offset-shares` runs the
+steps on the schematics at tt_27C_1v80, because the extracted netlists rename
+and split the drawn devices, and writes build/offset_shares/shares.txt. The
+dark level is read to 1 uV, so a share below about 0.03 mV is not resolved.
+
+The table below lists every device with a share of 0.15 mV or more, before
+and after the sizing described below. Fractions are of the summed power.
+Both columns come from `make offset-shares` on the schematics, before at
+commit 3a6a4f9 and after at commit 0551c7a.
+
+| Device            | Block       | Before (mV) | Before fraction | After (mV) | After fraction |
+|-------------------|-------------|-------------|-----------------|------------|----------------|
+| xota.xm1          | cuna_ota    | 1.62        | 0.038           | 1.66       | 0.181          |
+| xota.xm2          | cuna_ota    | 1.62        | 0.038           | 1.66       | 0.181          |
+| xota.xmp1         | cuna_ota    | 1.58        | 0.036           | 1.62       | 0.173          |
+| xota.xmp2         | cuna_ota    | 1.57        | 0.035           | 1.61       | 0.170          |
+| xota.xmn1         | cuna_ota    | 1.16        | 0.019           | 1.19       | 0.092          |
+| xota.xmn2         | cuna_ota    | 1.16        | 0.019           | 1.18       | 0.092          |
+| xbuf.xmf          | cuna_buf    | 6.95        | 0.688           | 0.71       | 0.034          |
+| xbias.xmn0        | cuna_bias   | 1.01        | 0.015           | 0.66       | 0.029          |
+| xbias.xmn1        | cuna_bias   | 0.79        | 0.009           | 0.44       | 0.013          |
+| xbias.xmp0        | cuna_bias   | 0.71        | 0.007           | 0.39       | 0.010          |
+| xbias.xrt         | cuna_bias   | 0.95        | 0.013           | 0.32       | 0.007          |
+| xbias.xmn8        | cuna_bias   | 1.92        | 0.052           | 0.29       | 0.006          |
+| xbias.xmp9        | cuna_bias   | 0.48        | 0.003           | 0.26       | 0.005          |
+| xbias.xmn4        | cuna_bias   | 0.49        | 0.003           | 0.20       | 0.003          |
+| xbuf.xmk          | cuna_buf    | 1.16        | 0.019           | 0.17       | 0.002          |
+| xbias.xrb         | cuna_bias   | 0.48        | 0.003           | 0.17       | 0.002          |
+| Sum of all shares |             | 8.37        |                 | 3.90       |                |
+| offset_sigma      |             | 6.89        |                 | 4.18       |                |
+
+The offset_sigma line is the row's own figure, from `signoff sim
+signoff/cuna.toml offset --samples 20` with the reset switch, CSC and CDS
+extracted, at the same two commits. The sample sigma lies within the 95%
+interval of a 20-sample sigma about the sum of the shares at both commits
+(0.82 and 1.07 of it, against 0.68 to 1.32).
+
+Before the sizing the buffer's native follower carried two thirds of the
+offset power. It was 2.8/0.5, with 7.7 mV of threshold sigma, and the kit
+bins the native device only up to L = 0.9 um. It is now 180/0.5 in 36
+fingers, with 0.78 mV, and runs in weak inversion, which raises the dark
+level at the column from 1.18 V to 1.36 V at tt_27C_1v80 and halves the
+level's change with the sink current. The sink and its vbsf reference are
+now 4 um long, the vcm string is 1.05 um wide at three times its length,
+and the clamp reference XMN4 is 1/16. Each of these keeps its W/L and its
+ratio to the device that it copies.
+
+The CDS OTA's input pair, folded current sources and sink mirror now give
+3.68 mV of the 3.90 mV, and the blocks outside the OTA give 1.29 mV
+together. The OTA is drawn and was not changed. Its six devices would need
+about six times their gate area at the same W/L (2.4 times in W and in L,
+for example a pair of 19.2/1.2) to bring its share near 1.5 mV, so that the
+sum meets the 2 mV of the specification's stretch row. The cost of that
+size in the OTA's speed and in capacitance at its summing node was not
+simulated.
