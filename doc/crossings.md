@@ -22,25 +22,39 @@ The crossings are listed below.
 
 ## 2 Results
 
+The channel's benches were run again at the four crossings after the CSC,
+the CDS OTA and the column buffer were changed for noise and offset, with
+`signoff sim build/crossings/cuna_crossings.toml csc noise ramp ota frame
+short settle replica startup follow dip --samples 0 -j 4` on the tree of
+commit 01619ec, the configuration that `make crossings` generates. The
+earlier run at commit 72818da is replaced by this one.
+
 Each figure is judged against the limit of its row in the specification or
 the project, although no row is checked at the crossings by sign-off. The
 margin column gives the smallest distance inside the limit over the four
 crossings, in percent of the limit, and is negative where a crossing misses.
+channel_noise misses at the locked corners too and stands in signoff/pending.
 
 | Figure (limit)                         | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low | Margin |
 |----------------------------------------|--------------|-------------|---------------------|---------------------|--------|
-| csc.gain (at least 20)                 | 43.2         | 37.0        | 45.4                | 30.5                | 53%    |
-| csc.miller (at most 3)                 | 1.02         | 1.18        | 1.19                | 0.74                | 60%    |
-| csc.gain_swing (at least 20)           | 43.2         | 35.2        | 45.4                | 27.3                | 37%    |
-| noise.enc_e (at most 100 e-)           | 47.0         | 87.3        | 75.2                | 68.6                | 13%    |
-| ramp.swing_v (at least 0.6 V)          | 0.91         | 0.67        | 0.87                | 0.57                | -4.3%  |
-| ota.pm_deg (at least 60)               | 79.4         | 81.0        | 82.4                | 77.2                | 29%    |
-| frame.ratio_error_pct (at most 2)      | 0.64         | 0.42        | 1.31                | 0.67                | 34%    |
-| frame.bright_swing_v (at least 0.6 V)  | 0.98         | 0.71        | 0.88                | 0.79                | 19%    |
-| short.ratio_error_pct (at most 2)      | 0.13         | 0.33        | 1.95                | 3.66                | -83%   |
-| settle.residue_e (at most 10 e-)       | 4.0          | 2.8         | 13.0                | 0.4                 | -30%   |
-| replica.pm_deg (at least 60)           | 99.2         | 89.3        | 93.8                | 93.8                | 49%    |
-| startup.settle_us (at most 16)         | 10.8         | 10.3        | 12.2                | 10.4                | 24%    |
+| csc.gain (at least 20)                 | 41           | 35.3        | 42.6                | 29.9                | 49%    |
+| csc.miller (at most 3)                 | 1.03         | 1.16        | 1.22                | 0.78                | 59%    |
+| csc.gain_swing (at least 20)           | 41           | 34.3        | 42.6                | 27.4                | 37%    |
+| noise.enc_e (at most 100 e-)           | 40.7         | 78          | 67.8                | 55.5                | 22%    |
+| noise.channel_noise_e (at most 45 e-)  | 39           | 61.7        | 48.9                | 54.5                | -37%   |
+| noise.noise_saving (at least 3)        | 15.7         | 11.6        | 12.3                | 12.1                | 287%   |
+| noise.dynamic_range (at least 430)     | 884          | 462         | 531                 | 648                 | 7.4%   |
+| ramp.swing_v (at least 0.6 V)          | 0.91         | 0.73        | 0.88                | 0.61                | 1.7%   |
+| ota.pm_deg (at least 60)               | 75.9         | 72.9        | 73.5                | 78.2                | 22%    |
+| frame.ratio_error_pct (at most 2)      | 0.54         | 0.94        | 1.46                | 0.55                | 27%    |
+| frame.bright_swing_v (at least 0.6 V)  | 1            | 0.73        | 0.91                | 0.81                | 22%    |
+| short.ratio_error_pct (at most 2)      | 0.36         | 0.38        | 2.28                | 3.1                 | -55%   |
+| settle.residue_e (at most 10 e-)       | 5.6          | 2.4         | 13.5                | 0.5                 | -35%   |
+| replica.pm_deg (at least 60)           | 104.1        | 92.9        | 99.5                | 96.1                | 55%    |
+| startup.settle_us (at most 16)         | 11.2         | 10.3        | 11.9                | 10.9                | 26%    |
+| follow.pm_deg (at least 60)            | 82.8         | 78.8        | 80.9                | 81.1                | 31%    |
+| dip.bad_frames (at most 1)             | 0            | 0           | 0                   | 0                   | 100%   |
+| dip.first_frame_mv (at most 0.3 mV)    | 0.032        | 0.001       | 0.005               | 0.004               | 89%    |
 
 Three figures miss at the passive crossings, and they stand in
 signoff/pending as crossing_rc_low and crossing_rc_high.
@@ -48,31 +62,19 @@ signoff/pending as crossing_rc_low and crossing_rc_high.
 - At ss_n40C_1v70 with low resistors the constant-gm current is at its
   highest for the cold corner while the cascode drop, part of which follows
   the resistor corner, is at its lowest. M1 is then near triode, the gain
-  falls from 30.5 at the reset point to 27.3 along the swing, the ramp
-  swing is 0.57 V and the ratio error at tint = 4 is 3.7%.
+  falls from 29.9 at the reset point to 27.4 along the swing, and the ratio
+  error at tint = 4 is 3.1%. The ramp swing now meets its limit there by
+  2%, against 0.57 V before the source degeneration was shortened.
 - At ff_85C_1v90 with high resistors and capacitors the CSC output's time
-  constant is the longest, and Settle leaves 3.5% of the node's reset
-  sample, 13.0 e-, in the CDS difference. The ratio error at tint = 4 is
-  1.95%, inside its limit by 2.5%.
+  constant is the longest, and Settle leaves 13.5 e- of the node's reset
+  sample in the CDS difference. The ratio error at tint = 4 is 2.28%, which
+  was 1.95% before the source degeneration was shortened (failure note 38).
 
 Cascode drops that follow only temperature or only the resistor corner, and
 a load degeneration 1.5 times longer, were tried on the schematic at these
 crossings and at the corners (failure notes 25 and 30). Each met one of the
 two passive crossings only by missing the other or a locked corner, so the
 corners were kept and the crossings are listed.
-
-The hold line follower and the supply-dip bench were added later and run
-once at the same crossings with `signoff sim build/crossings/cuna_crossings.toml
-follow dip` on the working tree of the supply-dip repair, in its final form
-(the other benches were not run again there). Both meet their rows at every
-crossing, as the table below shows.
-
-| Figure (limit)                         | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low | Margin |
-|----------------------------------------|--------------|-------------|---------------------|---------------------|--------|
-| follow.pm_deg (at least 60)            | 82.8         | 78.8        | 80.9                | 81.1                | 31%    |
-| dip.bad_frames (at most 1)             | 0            | 0           | 0                   | 0                   |        |
-| dip.first_error_mv (1 mV a frame)      | 0.016        | 0.020       | 0.068               | 0.147               | 85%    |
-| dip.first_frame_mv (at most 0.3 mV)    | 0.082        | 0.003       | 0.001               | 0.001               | 73%    |
 
 ## 3 Miss found and mended
 
