@@ -181,11 +181,13 @@ now 4 um long, the vcm string is 1.05 um wide at three times its length,
 and the clamp reference XMN4 is 1/16. Each of these keeps its W/L and its
 ratio to the device that it copies.
 
-The CDS OTA's input pair, folded current sources and sink mirror now give
-3.68 mV of the 3.90 mV, and the blocks outside the OTA give 1.29 mV
-together. The OTA is drawn and was not changed. Its six devices would need
-about six times their gate area at the same W/L (2.4 times in W and in L,
-for example a pair of 19.2/1.2) to bring its share near 1.5 mV, so that the
-sum meets the 2 mV of the specification's stretch row. The cost of that
-size in the OTA's speed and in capacitance at its summing node was not
-simulated.
+With the buffer and bias sized, the CDS OTA's input pair, folded current
+sources and sink mirror gave 3.68 mV of the 3.90 mV, and the blocks outside
+the OTA 1.29 mV together. The OTA was enlarged at the same time for its
+flicker noise (doc/failures.md, note 39), with the pair at 56/1, the folded
+sources at 16.5/2 and the sinks at 6/3, which lowers the pair's threshold
+sigma from 1.9 mV to about 0.65 mV by the kit's mismatch model. With both
+changes, `signoff sim signoff/cuna.toml offset --samples 20` at commit
+728a4f2 (reset switch, CSC and CDS extracted) reads 1.60 mV, which meets the
+specification's 2 mV stretch row. The device shares were not run again on
+that commit.
