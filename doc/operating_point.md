@@ -185,8 +185,9 @@ With the buffer and bias sized, the CDS OTA's input pair, folded current
 sources and sink mirror gave 3.68 mV of the 3.90 mV, and the blocks outside
 the OTA 1.29 mV together. The OTA was enlarged at the same time for its
 flicker noise (doc/failures.md, note 39), with the pair at 56/1, the folded
-sources at 16.5/2 and the sinks at 6/3, which lowers the pair's threshold
-sigma from 1.9 mV to about 0.65 mV by the kit's mismatch model. With both
+sources at 16.5/2 and the sinks at 6/3, which lowers the sigma of the pair's
+threshold difference from 2.7 mV to about 0.65 mV by the kit's mismatch
+formula. With both
 changes, `signoff sim signoff/cuna.toml offset --samples 20` at commit
 728a4f2 (reset switch, CSC and CDS extracted) reads 1.60 mV, which meets the
 specification's 2 mV stretch row. The device shares were not run again on
