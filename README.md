@@ -27,13 +27,13 @@ The signal path runs left to right, with the sequencer's controls above it.
 | Block         | File                     | Content                                                        |
 |---------------|--------------------------|----------------------------------------------------------------|
 | cuna_reset    | cells/cuna_reset.spice   | Low-threshold PMOS reset switch with a charge-injection dummy   |
-| cuna_csc      | cells/cuna_csc.spice     | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, clamp |
+| cuna_csc      | cells/cuna_csc.spice     | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, MIM output load, clamp |
 | cuna_hold     | cells/cuna_hold.spice    | Per-channel sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias     | cells/cuna_bias.spice    | Reference mirrors, constant-gm reference, replica loop for vrst, reference string |
 | cuna_follow   | cells/cuna_follow.spice  | Unity follower that refills the cascode bias holds              |
 | cuna_ota      | cells/cuna_ota.spice     | Folded-cascode OTA with a MIM load                              |
 | cuna_cds      | cells/cuna_cds.spice     | OTA, C1 of two and C2 of one 1 pF MIM unit with dummies, switches |
-| cuna_buf      | cells/cuna_buf.spice     | Native follower, select switch, gated sink                      |
+| cuna_buf      | cells/cuna_buf.spice     | Wide native follower, select switch, gated sink                 |
 | cuna_lane     | cells/cuna_lane.spice    | One channel's signal path with kit inverters driving each switch |
 | cuna_channel  | cells/cuna_channel.spice | cuna_bias and one cuna_lane                                     |
 | cuna_column32 | cells/cuna_column32.spice | cuna_bias, 32 cuna_lane and the address decoder                |

@@ -34,6 +34,15 @@ drain about 0.25 V below vdd at every corner. This keeps the conversion gain
 at the slow corner low enough for full scale, with the charge of the Settle
 cycles, to convert within 1% INL at the shortest integration time.
 
+Read noise is set by the CSC's input device and loads, which the output's
+time constant integrates at both samples. A MIM load on the CSC output,
+with C1 of the CDS stage, makes that time constant about 0.8 us at
+ss_n40C_1v70, the longest that Settle covers, and the source degeneration
+is about 0.4/gm1. The CDS OTA's pair works in weak inversion at 56/1 with
+large sinks and folded sources, so its flicker is a small share, and the
+column buffer's follower is 180/0.5, so its threshold mismatch adds little
+to the dark level.
+
 The reset switch, the CSC stage and the CDS stage are drawn in Magic from
 the kit's device generators. Every channel bench simulates their extracted
 netlists, and the bias generator, holds and buffer from their schematics
@@ -60,13 +69,13 @@ The blocks are listed in the table below, one file each.
 | Block          | File                        | Content                                                   |
 |----------------|-----------------------------|-----------------------------------------------------------|
 | cuna_reset     | cells/cuna_reset.spice      | Low-threshold PMOS reset switch with a charge-injection dummy |
-| cuna_csc       | cells/cuna_csc.spice        | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, clamp |
+| cuna_csc       | cells/cuna_csc.spice        | Degenerated PMOS input, PMOS cascode, degenerated NMOS load, poly load, MIM output load, clamp |
 | cuna_hold      | cells/cuna_hold.spice       | Sample-and-hold of the load gate, the cascode bias and vcm |
 | cuna_bias      | cells/cuna_bias.spice       | Reference mirrors, replica loop for vrst, reference string |
 | cuna_follow    | cells/cuna_follow.spice     | Unity follower that refills the cascode bias holds        |
-| cuna_ota       | cells/cuna_ota.spice        | Folded-cascode OTA                                         |
+| cuna_ota       | cells/cuna_ota.spice        | Folded-cascode OTA with a weak-inversion pair and a MIM load |
 | cuna_cds       | cells/cuna_cds.spice        | OTA, C1 of two and C2 of one 1 pF MIM unit, switches       |
-| cuna_buf       | cells/cuna_buf.spice        | Native follower, select switch, gated column sink          |
+| cuna_buf       | cells/cuna_buf.spice        | Wide native follower, select switch, gated column sink     |
 | cuna_lane      | cells/cuna_lane.spice       | Signal path of one channel with its switch drivers         |
 | cuna_channel   | cells/cuna_channel.spice    | cuna_bias and one cuna_lane                                |
 | cuna_column32  | cells/cuna_column32.spice   | cuna_bias, 32 cuna_lane and the address decoder            |
