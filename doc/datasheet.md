@@ -485,8 +485,10 @@ that a designer could make. Each must turn a passing row into a failing one.
 | follower_left_out | tests/faults/bias_follower_left_out.patch | dip_recovery         |
 
 With the vcasp follower left out, the cascode bias holds refill from the
-filtered line alone, and the dip bench on a patched copy read two bad frames
-at ss_n40C_1v70 (11.9 and 1.5 mV off) with `signoff sim`.
+filtered line alone, and the dip bench on a patched copy at commit 20989e4
+read two bad frames at ss_n40C_1v70 (9.7 and 1.3 mV off) with `signoff sim`.
+The short cascode on a patched copy of the same commit read a Miller gain
+of 5.1 at ss_n40C_1v70 in the csc bench.
 
 The short load (M3 at 0.15 um) leaves the CSC without gain at every corner,
 so the model bench reports the CSC gain of a straight line and none of the
