@@ -65,9 +65,12 @@ def assert_cases_match_generator(generator, folders, scratch):
     subprocess.run([sys.executable, str(copy / generator)],
                    check=True, timeout=120)
     for folder in folders:
-        for path in sorted((CASES / folder).iterdir()):
-            assert (copy / folder / path.name).read_bytes() == \
-                path.read_bytes(), f"{folder}/{path.name} is stale"
+        for path in sorted((CASES / folder).rglob("*")):
+            if not path.is_file():
+                continue
+            relative = path.relative_to(CASES / folder)
+            assert (copy / folder / relative).read_bytes() == \
+                path.read_bytes(), f"{folder}/{relative} is stale"
 
 
 def rewrite(old, new):

@@ -11,6 +11,8 @@ from tools.datasheet import (electrical_table, load_run, replace_block,
                              results_table)
 from tools.readers import InputError
 
+from post_helpers import assert_cases_match_generator
+
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 
 
@@ -224,17 +226,8 @@ def test_garbled_bench_files_fail(range_run):
 
 
 def test_range_case_matches_its_generator(tmp_path):
-    import subprocess
-    import sys
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(CASE.parent / "make_datasheet_range_cases.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_datasheet_range_cases.py")],
-                   check=True, timeout=60)
-    for path in sorted(RANGE_CASE.rglob("*")):
-        if path.is_file():
-            relative = path.relative_to(RANGE_CASE)
-            assert (copy / "datasheet_range" / relative).read_bytes() == path.read_bytes()
+    assert_cases_match_generator("make_datasheet_range_cases.py",
+                                 ("datasheet_range",), tmp_path)
 
 
 def test_rows_run_at_a_setting_keep_it_as_a_note(run):
@@ -311,17 +304,8 @@ def test_missing_lane_corner_fails(lanes_run):
 
 
 def test_lanes_case_matches_its_generator(tmp_path):
-    import subprocess
-    import sys
-    copy = tmp_path / "cases"
-    copy.mkdir()
-    shutil.copy(CASE.parent / "make_datasheet_lanes_cases.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_datasheet_lanes_cases.py")],
-                   check=True, timeout=60)
-    for path in sorted(LANES_CASE.rglob("*")):
-        if path.is_file():
-            relative = path.relative_to(LANES_CASE)
-            assert (copy / "datasheet_lanes" / relative).read_bytes() == path.read_bytes()
+    assert_cases_match_generator("make_datasheet_lanes_cases.py",
+                                 ("datasheet_lanes",), tmp_path)
 
 
 def test_row_without_a_limit_gives_its_largest_value(run):

@@ -157,14 +157,19 @@ def weighted_pole(white, pole, interval):
             - 2 * white * pole ** 2 / 10e6)
 
 
-def test_noise_post_typical_case(tmp_path):
-    case = load_generator()
+def typical_noise_figures(tmp_path):
+    """Figures of the noise post on the typical case, devices added."""
     folder = tmp_path / "run"
     shutil.copytree(CASES / "noise_typical", folder)
     add_devices(folder)
     completed = run_post("noise_post", folder)
     assert completed.returncode == 0, completed.stderr
-    result = figures(completed.stdout)
+    return figures(completed.stdout)
+
+
+def test_noise_post_typical_case(tmp_path):
+    case = load_generator()
+    result = typical_noise_figures(tmp_path)
     assert list(result)[:8] == ["enc_e", "enc_weighted_e", "enc_ktc_e",
                                 "cnode_ff", "csc_gain_ramp", "cds_gain_ramp",
                                 "conversion_uv_per_e", "noise_top_share_e"]
@@ -200,12 +205,7 @@ def test_noise_post_typical_case(tmp_path):
 
 def test_noise_post_source_follower_lane(tmp_path):
     case = load_generator()
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "noise_typical", folder)
-    add_devices(folder)
-    completed = run_post("noise_post", folder)
-    assert completed.returncode == 0, completed.stderr
-    result = figures(completed.stdout)
+    result = typical_noise_figures(tmp_path)
 
     cnode, gain = case["SF_CNODE"], case["SF_GAIN"]
     conversion = gain * case["CDS_GAIN"] / cnode

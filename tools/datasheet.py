@@ -49,11 +49,9 @@ class Row:
     def worst_of(self, values):
         # The worst value is the one nearest to failing its limit. A row
         # with no limit, printed for comparison, gives its largest value.
-        if self.maximum is None and self.minimum is None:
+        if self.minimum is None:
             return max(values)
-        if self.maximum is not None and self.minimum is None:
-            return max(values)
-        if self.minimum is not None and self.maximum is None:
+        if self.maximum is None:
             return min(values)
         centre = (self.minimum + self.maximum) / 2
         return max(values, key=lambda value: abs(value - centre))
@@ -442,10 +440,10 @@ class LaneEntry:
 def lane_entries(spec):
     """Both lanes of the noise bench at each corner, from its post logs."""
     spec = Path(spec)
+    names = [name for lane in LANE_FIGURES.values() for name in lane]
     entries = []
     for corner in CORNERS:
         path = spec / "noise" / corner / "post.log"
-        names = [name for lane in LANE_FIGURES.values() for name in lane]
         figures = read_figures(path, (*names, "noise_saving"))
         ratio = figures["noise_saving"]
         expected = figures["sf_enc_e"] / figures["enc_e"]

@@ -97,16 +97,20 @@ def _direction(sign):
     return "fall" if sign < 0 else "rise"
 
 
+def _follows(slope, expected_sign):
+    return slope != 0.0 and (slope > 0) == (expected_sign > 0)
+
+
 def _slope(time, values, t0, t1, name, expected_sign):
     slope, _ = slope_fit(time, values, t0, t1)
-    if slope == 0.0 or (slope > 0) != (expected_sign > 0):
+    if not _follows(slope, expected_sign):
         raise ValueError(f"{name} slope is {slope:.6g} V/s, "
                          f"but it should {_direction(expected_sign)}")
     return slope
 
 
 def _check_step(name, slope, expected_sign):
-    if slope == 0.0 or (slope > 0) != (expected_sign > 0):
+    if not _follows(slope, expected_sign):
         raise ValueError(f"{name} slope grows by {slope:.6g} V/s with the "
                          f"second ramp, but it should "
                          f"{_direction(expected_sign)} faster")
@@ -251,6 +255,26 @@ def channel_noise(lane_noise):
     return math.sqrt(enc ** 2 - leakage ** 2)
 
 
+def lane_figures(lane_noise, prefix, gain_name):
+    """A lane's printed figures; the CSC lane's names carry no prefix."""
+    uv_per_e = CHARGE * 1e6
+    return [
+        (f"{prefix}enc_e",               lane_noise.enc),
+        (f"{prefix}enc_weighted_e",      lane_noise.weighted),
+        (f"{prefix}enc_ktc_e",           lane_noise.ktc),
+        (f"{prefix}cnode_ff",            lane_noise.cnode * 1e15),
+        (gain_name,                      lane_noise.gain),
+        (f"{prefix}cds_gain_ramp",       lane_noise.cds_gain),
+        (f"{prefix}conversion_uv_per_e", lane_noise.conversion * uv_per_e),
+        (f"{prefix}noise_top_share_e",   lane_noise.top_share),
+        (f"{prefix}column_uv_per_e",     lane_noise.column * uv_per_e),
+        (f"{prefix}input_share_e",       lane_noise.input_share),
+        (f"{prefix}ota_share_e",         lane_noise.ota_share),
+        (f"{prefix}leakage_share_e",     lane_noise.leakage_share),
+        (f"{prefix}other_share_e",       lane_noise.other_share),
+    ]
+
+
 # ---------------------------------------------------------------------------
 # Both lanes
 # ---------------------------------------------------------------------------
@@ -272,38 +296,11 @@ def measure(folder):
     for lane, shares in tables.items():
         write_table(folder / lane.table, shares, results[lane.label].weighted)
 
-    uv_per_e = CHARGE * 1e6
-    return [
-        ("enc_e",                  csc.enc),
-        ("enc_weighted_e",         csc.weighted),
-        ("enc_ktc_e",              csc.ktc),
-        ("cnode_ff",               csc.cnode * 1e15),
-        ("csc_gain_ramp",          csc.gain),
-        ("cds_gain_ramp",          csc.cds_gain),
-        ("conversion_uv_per_e",    csc.conversion * uv_per_e),
-        ("noise_top_share_e",      csc.top_share),
-        ("column_uv_per_e",        csc.column * uv_per_e),
-        ("input_share_e",          csc.input_share),
-        ("ota_share_e",            csc.ota_share),
-        ("leakage_share_e",        csc.leakage_share),
-        ("other_share_e",          csc.other_share),
-        ("channel_noise_e",        channel),
-        ("dynamic_range",          dynamic_range(params["full_scale_e"], csc)),
-        ("sf_enc_e",               sf.enc),
-        ("sf_enc_weighted_e",      sf.weighted),
-        ("sf_enc_ktc_e",           sf.ktc),
-        ("sf_cnode_ff",            sf.cnode * 1e15),
-        ("sf_gain_ramp",           sf.gain),
-        ("sf_cds_gain_ramp",       sf.cds_gain),
-        ("sf_conversion_uv_per_e", sf.conversion * uv_per_e),
-        ("sf_noise_top_share_e",   sf.top_share),
-        ("sf_column_uv_per_e",     sf.column * uv_per_e),
-        ("sf_input_share_e",       sf.input_share),
-        ("sf_ota_share_e",         sf.ota_share),
-        ("sf_leakage_share_e",     sf.leakage_share),
-        ("sf_other_share_e",       sf.other_share),
-        ("noise_saving",           sf.enc / csc.enc),
-    ]
+    return (lane_figures(csc, "", "csc_gain_ramp")
+            + [("channel_noise_e", channel),
+               ("dynamic_range", dynamic_range(params["full_scale_e"], csc))]
+            + lane_figures(sf, "sf_", "sf_gain_ramp")
+            + [("noise_saving", sf.enc / csc.enc)])
 
 
 def main():
