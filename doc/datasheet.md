@@ -37,7 +37,8 @@ cycles, to convert within 1% INL at the shortest integration time.
 Read noise is set by the CSC's input device and loads, which the output's
 time constant integrates at both samples. A MIM load on the CSC output,
 with C1 of the CDS stage, makes that time constant about 0.8 us at
-ss_n40C_1v70, the longest that Settle covers, and the source degeneration
+ss_n40C_1v70 (settle bench at commit 329bc88, reset switch, CSC and CDS
+extracted), the longest that Settle covers, and the source degeneration
 is about 0.4/gm1. The CDS OTA's pair works in weak inversion at 56/1 with
 large sinks and folded sources, so its flicker is a small share, and the
 column buffer's follower is 180/0.5, so its threshold mismatch adds little
