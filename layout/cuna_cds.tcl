@@ -367,4 +367,8 @@ foreach net $ports {
 
 file mkdir build/gds
 gds write build/gds/cuna_cds.gds
+
+# Abstract, every layer but the pins obstructed
+file mkdir build/lef
+lef write build/lef/cuna_cds.lef -hide
 quit -noprompt

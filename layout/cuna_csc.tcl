@@ -405,4 +405,8 @@ foreach {name layer x y} $ports {
 
 file mkdir build/gds
 gds write build/gds/cuna_csc.gds
+
+# Abstract, every layer but the pins obstructed
+file mkdir build/lef
+lef write build/lef/cuna_csc.lef -hide
 quit -noprompt

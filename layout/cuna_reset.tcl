@@ -66,4 +66,8 @@ foreach {name area} $ports {
 # ---- Output -------------------------------------------------------------------
 file mkdir build/gds
 gds write build/gds/cuna_reset.gds
+
+# Abstract, every layer but the pins obstructed
+file mkdir build/lef
+lef write build/lef/cuna_reset.lef -hide
 quit -noprompt
