@@ -16,6 +16,7 @@ include mk/tb.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/offset.mk
+include mk/column.mk
 
 all: rtl
 

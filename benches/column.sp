@@ -166,7 +166,7 @@ CCOL    out   0  2p
 
 .control
 set num_threads=1
-save out seq_sel clock_period ramp_level xcol.vcm xcol.vcasp xcol.vrst xcol.vclp xcol.vbsf
+save out seq_sel seq_rst seq_shr clock_period ramp_level xcol.vcm xcol.vcasp xcol.vrst xcol.vclp xcol.vbsf
 + xcol.xlane0.vcm_hold xcol.xlane13.vcm_hold xcol.xlane31.vcm_hold
 + xcol.xlane0.vcasp_hold xcol.xlane13.vcasp_hold xcol.xlane31.vcasp_hold
 run
@@ -198,6 +198,35 @@ while slot < 32
   let ramp_read[slot] = sample
   let slot = slot + 1
 end
+
+* Held biases of the first, middle and last lanes when their switches open
+* in the first frame after Start-up (rst for vcasp, shr for vcm), against
+* the third frame's, in mV
+foreach frame 1 3
+  meas tran trst$frame when v(seq_rst)=0.9 fall=$frame
+  meas tran tshr$frame when v(seq_shr)=0.9 fall=$frame
+end
+let hold_error = 0
+foreach node xcol.xlane0.vcasp_hold xcol.xlane13.vcasp_hold xcol.xlane31.vcasp_hold
+  unlet first last
+  meas tran first find v($node) at=trst1
+  meas tran last find v($node) at=trst3
+  let error = abs(first - last)
+  if error > hold_error
+    let hold_error = error
+  end
+end
+foreach node xcol.xlane0.vcm_hold xcol.xlane13.vcm_hold xcol.xlane31.vcm_hold
+  unlet first last
+  meas tran first find v($node) at=tshr1
+  meas tran last find v($node) at=tshr3
+  let error = abs(first - last)
+  if error > hold_error
+    let hold_error = error
+  end
+end
+let hold_error_mv = 1000*hold_error
+echo "bias_hold_error_mv = $&hold_error_mv"
 
 * Table with the slot as its scale
 set tran_plot = $curplot
