@@ -134,6 +134,7 @@ def test_records_table_and_a_garbled_record(tmp_path):
 def test_drawn_cells_make_a_schematic_run_mixed(run, tmp_path):
     config = tmp_path / "drawn.toml"
     config.write_text((CASE / "config.toml").read_text()
+                      + '\n[library]\ncells = ["x", "y"]\n'
                       + '\n[[cell]]\nname = "x"\nlayout = "x.gds"\n')
     rows = {row.name: row for row in load_run(config, run)}
     table = electrical_table(list(rows.values()))
@@ -315,3 +316,30 @@ def test_row_without_a_limit_gives_its_largest_value(run):
     assert row.worst_of([7.0, 3.0]) == 7.0
     assert row.margin(7.0) == (None, "")
     assert row.limit() == ""
+
+
+def test_a_channel_drawn_but_for_its_references_reads_extracted(run, tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text((CASE / "config.toml").read_text()
+                      + '\n[library]\ncells = ["x", "cuna_sf"]\n'
+                      + '\n[[cell]]\nname = "x"\nlayout = "x.gds"\n')
+    rows = {row.name: row for row in load_run(config, run)}
+    table = electrical_table(list(rows.values()))
+    assert "| spread | ≤ 2 | 1.5 (3 samples) | · | · | % | extracted | met |" in table
+    assert "| gain | ≥ 20 | 40 | 50 | 30 | V/V | extracted | met |" in table
+
+    # One channel block still on its schematic makes the run mixed again
+    config.write_text(config.read_text().replace('"cuna_sf"]', '"cuna_sf", "y"]'))
+    rows = {row.name: row for row in load_run(config, run)}
+    table = electrical_table(list(rows.values()))
+    assert "| spread | ≤ 2 | 1.5 (3 samples) | · | · | % | mixed | met |" in table
+
+
+def test_parts_kept_on_schematics_are_named():
+    from tools.datasheet import Row, view_of
+    column = Row(name="order", about="", figure="column.order_errors", views={"schematic"}, drawn=True)
+    assert view_of(column) == "extracted, line followers from schematic"
+    saving = Row(name="saving", about="", figure="noise.noise_saving", views={"schematic"}, drawn=True)
+    assert view_of(saving) == "extracted, SF lane from schematic"
+    noise = Row(name="noise", about="", figure="noise.enc_e", views={"schematic"}, drawn=True)
+    assert view_of(noise) == "extracted"

@@ -17,6 +17,12 @@ ROOT    = Path(__file__).resolve().parents[1]
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v70", "ff_85C_1v90")
 SHORT   = {"tt_27C_1v80": "tt", "ss_n40C_1v70": "ss", "ff_85C_1v90": "ff"}
 VIEWS   = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
+# Cells left on their schematics once every channel block is drawn: the
+# source-follower reference lane, and the OTA and follower copies that the
+# column's line followers and the follower bench instantiate on their own
+REFERENCE_CELLS = {"cuna_ota", "cuna_follow", "cuna_sf"}
+SCHEMATIC_PARTS = {"column": "line followers", "follow": "follower under test",
+                   "noise.sf_enc_e": "SF lane", "noise.noise_saving": "SF lane"}
 TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least",
                 "Greatest", "Status")
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<setting>(?: [a-z_][a-z0-9_]*=[-+0-9.eE]+)*)"
@@ -37,6 +43,7 @@ class Row:
     views: set = field(default_factory=set)
     status: str = "not measured"
     mixed: bool = False
+    drawn: bool = False
 
     def limit(self):
         parts = []
@@ -89,11 +96,12 @@ def load_rows(config):
     """Rows of a configuration and its included limits, in order."""
     config = Path(config)
     rows = []
-    drawn = False
+    listed, drawn = set(), set()
     for path in _config_chain(config):
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-        drawn |= any("layout" in cell for cell in data.get("cell", []))
+        listed |= set(data.get("library", {}).get("cells", []))
+        drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
         for spec in data.get("spec", []):
             rows.append(Row(name=spec["name"], about=spec.get("about", spec["name"]),
                             figure=spec["figure"], unit=spec.get("unit", ""),
@@ -102,10 +110,11 @@ def load_rows(config):
     if not rows:
         raise InputError(f"{config}: no [[spec]] row")
     # In a configuration with drawn cells, a run that is not all layout
-    # simulates those cells extracted and the rest from schematics
-    if drawn:
-        for row in rows:
-            row.mixed = True
+    # simulates those cells extracted and the rest from schematics. Once
+    # only the reference cells are left, the channel itself is extracted.
+    for row in rows:
+        row.drawn = bool(drawn) and listed - drawn <= REFERENCE_CELLS
+        row.mixed = bool(drawn) and not row.drawn
     return rows
 
 
@@ -188,6 +197,9 @@ def view_of(row):
         return "model" if row.figure == "model.error_pct" else "extracted, for the model"
     if family.startswith("seq_"):
         return "flow" if family == "seq_flow" else "RTL"
+    if row.drawn and row.views == {"schematic"}:
+        part = SCHEMATIC_PARTS.get(row.figure, SCHEMATIC_PARTS.get(family))
+        return f"extracted, {part} from schematic" if part else "extracted"
     views = {"mixed" if row.mixed and view == "schematic" else view
              for view in row.views}
     return " and ".join(sorted(views)) or "none"
