@@ -43,7 +43,7 @@ XBIAS   iref fast_b vrst vrst vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_bi
 XHOLD   csc vbn_hold rst_b rst_n vdd 0                                          cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd 0                                      cuna_hold
 XHOLDM  vcm vcm_hold shr_b shr_n vdd 0                                          cuna_hold
-XRESET  det vrst rst_n rst_b vdd                                       cuna_reset
+XRESET  det vrst rst_n rst_b vdd 0                                              cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd 0                  cuna_csc
 XCDS    csc out fb shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd_cds 0  cuna_cds
 XBUF    out col sel_b sel_n vbsf vdd 0                                cuna_buf

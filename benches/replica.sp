@@ -49,7 +49,7 @@ XBIAS   iref fast_b vrst vdrive vbn vcasp vcm vclp vbota vbcas vbsf vdd 0  cuna_
 XHOLD   csc vbn_hold rst_b rst_n vdd 0                                  cuna_hold
 XHOLDC  vcasp vcasp_hold rst_b rst_n vdd 0                              cuna_hold
 XHOLDM  vcm vcm_hold shr_b shr_n vdd 0                                  cuna_hold
-XRESET  det vrst rst_n rst_b vdd                                         cuna_reset
+XRESET  det vrst rst_n rst_b vdd 0                                      cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd 0                    cuna_csc
 XCDS    csc cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd 0  cuna_cds
 XBUF    cds col sel_b sel_n vbsf vdd 0                                  cuna_buf

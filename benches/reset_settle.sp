@@ -33,7 +33,7 @@ XDLEAK 0    det  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=100  perim=40
 Iph    det  0  0.5n
 Ccsc   det  0  0.26p
 
-XDUT   det vrst rst_n rst_b vdd  cuna_reset
+XDUT   det vrst rst_n rst_b vdd 0  cuna_reset
 
 .ic v(det)={vstart}
 .tran 1n {100n + trst}

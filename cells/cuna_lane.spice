@@ -33,7 +33,7 @@ XHOLDC  vcasp vcasp_hold rst_b rst_n vdd vss                            cuna_hol
 * bias generator's string, whose 200 kohm with the switch left the hold 1.8 mV
 * short after a supply dip at the end of Reset alone at ss_n40C_1v70.
 XHOLDM  vcm vcm_hold shr_b shr_n vdd vss                                cuna_hold
-XRESET  det vrst rst_n rst_b vdd                                        cuna_reset
+XRESET  det vrst rst_n rst_b vdd vss                                    cuna_reset
 XCSC    det csc vcasp_hold vbn_hold vclp shr_n vdd vss                  cuna_csc
 XCDS    csc cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd vss  cuna_cds
 XBUF    cds col sel_b sel_n vbsf vdd vss                                cuna_buf

@@ -31,7 +31,7 @@ XISEL2  sel_n  vss vss vdd vdd sel_b   sky130_fd_sc_hd__inv_1
 
 * The row select takes the CDS input switch's phase
 XHOLDM  vcm vcm_hold shr_b shr_n vdd vss                                cuna_hold
-XRESET  det vrst rst_n rst_b vdd                                        cuna_reset
+XRESET  det vrst rst_n rst_b vdd vss                                    cuna_reset
 XSF     det sfo shs_b shs_n vbsf vdd vss                                cuna_sf
 XCDS    sfo cds cds shr_b shr_n shs_b shs_n vcm_hold vbota vbcas vdd vss  cuna_cds
 XBUF    cds col sel_b sel_n vbsf vdd vss                                cuna_buf

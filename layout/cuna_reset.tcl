@@ -47,6 +47,21 @@ paint mcon
 box values -3.23 0.925 -0.93 1.155
 paint m1
 
+# ---- Substrate tap -------------------------------------------------------------
+# The cell's own tie of the substrate to vss, below the well
+box values -3.2 -2.13 0.9 -1.83
+paint psubstratepdiff
+box values -3.05 -2.065 0.75 -1.895
+paint psubstratepcontact
+box values -3.1 -2.065 0.8 -1.895
+paint li
+foreach x {-2.9 -2.4 -1.9 -1.4 -0.9 -0.4 0.1 0.6} {
+    box values [expr {$x - 0.085}] -2.065 [expr {$x + 0.085}] -1.895
+    paint mcon
+}
+box values -3.1 -2.125 0.8 -1.835
+paint m1
+
 # ---- Ports --------------------------------------------------------------------
 set ports {
     node   {-0.51 -0.275 -0.28 0.275}
@@ -54,6 +69,7 @@ set ports {
     rst_n  {-0.23  0.48   0.23 0.71}
     rst    {-2.6   0.415 -2.2  0.645}
     vdd    {-0.93  0.99   0.93 1.22}
+    vss    {-3.1  -2.125  0.8 -1.835}
 }
 set index 1
 foreach {name area} $ports {
