@@ -36,8 +36,9 @@ set drain_tracks {src vdd col ks vss}
 
 set ports {in col sel sel_n vbsf vdd vss}
 
-# The native device's thick-oxide area keeps this much room from the thin
-# devices beside it
+# The kit's generator gives the native device its thick-oxide, implant and
+# native marker layers. Its thick-oxide area keeps this much room from the
+# thin devices beside it.
 set native_gap 1.5
 
 # ---- Generators ---------------------------------------------------------------

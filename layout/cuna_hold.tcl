@@ -30,7 +30,7 @@ set ports {in out rst rst_n vdd vss}
 # Side of the 3 pF hold capacitor
 set hold_side 39
 
-# At 0.42 um of finger width a gate via on its pad comes within 0.12 um of
+# At 0.42 um of finger width a gate via on its pad comes within 0.115 um of
 # the stripe via in metal 2, so the gate vias sit this much lower
 set gate_drop 0.06
 
@@ -72,10 +72,9 @@ proc pin {channel net x} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Every device sits with its bounding box on y = 0. The thin devices then
-# share the lower side of their guard rings, which carries the body rail. Fingers sit at l + 0.29
-# (0.185 minimum effective length when nf > 1), gate contacts 0.275 (nfet)
-# or 0.32 (pfet) beyond the diffusion.
+# Both devices sit with their bounding boxes on y = 0, so the lower sides of
+# their guard rings carry the body rails. Fingers sit at l + 0.29, gate
+# contacts 0.275 (nfet) or 0.32 (pfet) beyond the diffusion.
 
 set placed {}
 proc place_row {row x} {
@@ -115,15 +114,15 @@ proc track {channel net} {
 # ------------------------------------------------------------------------------
 # Device wiring
 # ------------------------------------------------------------------------------
-# Stripes rise on metal 3 to the drain channel above the row, except those
-# of in, and gates fall to the gate channel below it. Single-finger devices under 0.7 um of pitch step
-# their stripes outwards on metal 2 first, to keep the metal 3 risers apart.
+# Stripes of out rise on metal 3 to the drain channel above the row. Stripes
+# of in and the gates fall to the gate channel below it. Each stripe steps
+# outwards on metal 2 first, to keep the metal 3 risers apart.
 # The unused upper gate contacts get a metal 1 pad, since on short gates the
 # kit's own is under the minimum area (met1.6).
 
 foreach device $placed {
     lassign $device name type w nf pitch contact cx cy sd gates
-    set step [expr {($nf == 1 && $pitch < 0.7) ? 0.45 : 0.0}]
+    set step 0.45
 
     set j 0
     foreach net $sd {
@@ -207,26 +206,9 @@ pin drain vss $bottom_x
 # ------------------------------------------------------------------------------
 # Channels
 # ------------------------------------------------------------------------------
-# Nets on both channels are linked left of the row, and the ports sit further
-# left on the metal 2 tracks
+# Every track runs on metal 2 from its pins to the ports left of the row
 
-set shared [list]
-foreach net $gate_tracks {
-    if {[info exists pins(gate,$net)] && [info exists pins(drain,$net)]} { lappend shared $net }
-}
-set link_x [expr {$vss_x - 1.2}]
-set port_x [expr {$link_x - 0.8 * [llength $shared] - 0.6}]
-
-set k 0
-foreach net $shared {
-    set x [expr {$link_x - 0.8 * $k}]
-    vertical m3 $x [track gate $net] [track drain $net]
-    via2 $x [track gate $net]
-    via2 $x [track drain $net]
-    pin gate $net $x
-    pin drain $net $x
-    incr k
-}
+set port_x [expr {$vss_x - 1.8}]
 
 foreach key [array names pins] {
     lassign [split $key ,] channel net
