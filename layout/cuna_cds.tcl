@@ -9,15 +9,16 @@
 # fingers, nets of the diffusion stripes from the left, nets of the gates.
 # The input pair is one eighteen-finger device, a dummy at each end around
 # four groups of A B B A (A is XM1, B is XM2), with the tail on the stripes
-# between A and B.
+# between A and B. Both halves of each switch sit at the left end, beside
+# the array's exit, the PMOS halves in a well of their own.
 
 set pair_stripes {foldl foldl tail foldr tail foldl tail foldr tail foldl
                   tail foldr tail foldl tail foldr tail foldl foldl}
 set pair_gates   {vss vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vss}
 
 set nmos_row [list \
-    XSIN  nfet_01v8_lvt 1    0.35 1  {a in}                {shs}   \
     XSCN  nfet_01v8     0.5  0.15 1  {sum fb}              {shr}   \
+    XSIN  nfet_01v8_lvt 1    0.35 1  {a in}                {shs}   \
     XMB3  nfet_01v8     0.5  8    1  {vbpc vss}            {vbcas} \
     XMB6  nfet_01v8     0.5  4    1  {vbnc vss}            {vbnc}  \
     XMB1  nfet_01v8     2    2    1  {vbp vss}             {vbota} \
@@ -40,13 +41,21 @@ set pmos_row {
     XMB2  pfet_01v8     5    2    1  {vbp vdd}             {vbp}
     XMB5  pfet_01v8     5    4    1  {vbnc vdd}            {vbp}
     XMB4  pfet_01v8     0.5  2    1  {vbpc vdd}            {vbpc}
-    XSIP  pfet_01v8_lvt 1    0.35 1  {a in}                {shs_n}
+}
+set switch_row {
     XSCP  pfet_01v8     0.5  0.15 1  {sum fb}              {shr_n}
+    XSIP  pfet_01v8_lvt 1    0.35 1  {a in}                {shs_n}
 }
 
-# Channel tracks, nearest the row first
-set gate_tracks  {vcm sum vbota vbnc mirr vbcas vbp vbpc shs shr shs_n shr_n}
-set drain_tracks {tail foldl foldr sinkl sinkr mirr vbnc vbp vbpc out vdd vss in a fb sum}
+# Channel tracks, nearest the row first. A vss track (shield) lies between
+# sum and fb.
+set gate_tracks  {vcm sum vbota vbnc mirr vbcas vbp vbpc shs shr shs_n shr_n in}
+set drain_tracks {tail foldl foldr sinkl sinkr mirr vbnc vbp vbpc out vdd vss a sum shield fb}
+
+# Switch stripes that fall to the gate channel. The clamp's sum risers then
+# run beside none of fb's, and the input runs at the far side of the gate
+# channel, away from a and sum.
+set low_nets {sum in}
 
 set ports {in out fb shr shr_n shs shs_n vcm vbota vbcas vdd vss}
 
@@ -61,7 +70,7 @@ proc generate {cell device params} {
         [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
 }
 
-foreach {name device w l nf sd gates} [concat $nmos_row $pmos_row] {
+foreach {name device w l nf sd gates} [concat $switch_row $nmos_row $pmos_row] {
     generate cuna_cds_[string tolower $name] $device [list w $w l $l nf $nf]
 }
 generate cuna_cds_cunit cap_mim_m3_1 {w 22.36 l 22.36}
@@ -109,7 +118,9 @@ proc place_row {row x} {
     return $x
 }
 
-set nmos_left 0.0
+set switch_left  0.0
+set switch_right [place_row $switch_row $switch_left]
+set nmos_left  [expr {$switch_right + 2.5}]
 set nmos_right [place_row $nmos_row $nmos_left]
 set pmos_left  [expr {$nmos_right + 1.5}]
 set pmos_right [place_row $pmos_row $pmos_left]
@@ -150,9 +161,10 @@ foreach device $placed {
             horizontal m2 $cy $x $riser 0.26
         }
         via2 $riser $cy
-        vertical m3 $riser $cy [track drain $net]
-        via2 $riser [track drain $net]
-        pin drain $net $riser
+        set channel [expr {$net in $low_nets ? "gate" : "drain"}]
+        vertical m3 $riser $cy [track $channel $net]
+        via2 $riser [track $channel $net]
+        pin $channel $net $riser
         incr j
     }
 
@@ -177,7 +189,8 @@ foreach device $placed {
 
 # ---- Body rails ---------------------------------------------------------------
 # The lower sides of the guard rings are joined in li and metal 1. The rails
-# reach past the row ends, where they rise to the vss and vdd tracks.
+# reach past the row ends, where they rise to the vss and vdd tracks. The vss
+# riser goes on to the shield track.
 
 proc rail {x1 x2} {
     rect li   $x1 0.18 $x2 0.35
@@ -185,17 +198,22 @@ proc rail {x1 x2} {
     rect m1   $x1 0.15 $x2 0.38
 }
 
+set switch_vdd_x [expr {$switch_left - 1.0}]
 set vss_x [expr {$nmos_left - 1.0}]
 set vdd_x [expr {$pmos_right + 1.0}]
+rail [expr {$switch_vdd_x - 0.3}] [expr {$switch_right - 0.18}]
 rail [expr {$vss_x - 0.3}] [expr {$nmos_right - 0.18}]
 rail [expr {$pmos_left + 0.18}] [expr {$vdd_x + 0.3}]
-foreach {net x} [list vss $vss_x vdd $vdd_x] {
+foreach {net x} [list vdd $switch_vdd_x vss $vss_x vdd $vdd_x] {
     via1 $x 0.265 x
     via2 $x 0.265
     vertical m3 $x 0.265 [track drain $net]
     via2 $x [track drain $net]
     pin drain $net $x
 }
+vertical m3 $vss_x [track drain vss] [track drain shield]
+via2 $vss_x [track drain shield]
+pin drain shield $vss_x
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -206,7 +224,7 @@ foreach {net x} [list vss $vss_x vdd $vdd_x] {
 
 set unit_dx 28.22
 set unit_dy 28.76
-set array_x [expr {$nmos_left + 12.11}]
+set array_x [expr {$switch_left + 12.11}]
 set array_y [expr {[drain_y [llength $drain_tracks]] + 14.0}]
 
 proc unit_at {row column} {
@@ -244,12 +262,13 @@ foreach c {0 4} {
 }
 
 # ---- Active units -------------------------------------------------------------
-# Metal 3 wires run in the gap under the middle row, sum on top, then fb and
-# a, each at least 1.34 um from the MIM edges (capm.11)
+# Metal 3 wires run in the gap under the middle row, sum on top, a vss shield,
+# then fb and a, each at least 1.34 um from the MIM edges (capm.11)
 lassign [unit_at 1 0] left_x middle_y
-set sum_y [expr {$middle_y - 12.9}]
-set fb_y  [expr {$middle_y - 14.0}]
-set a_y   [expr {$middle_y - 15.1}]
+set sum_y    [expr {$middle_y - 12.9}]
+set shield_y [expr {$middle_y - 13.7}]
+set fb_y     [expr {$middle_y - 14.5}]
+set a_y      [expr {$middle_y - 15.5}]
 
 lassign [unit_at 1 1] c1a_x
 lassign [unit_at 1 2] c2_x
@@ -270,24 +289,29 @@ vertical m4 [expr {$c2_x + 11.85}] [expr {$middle_y - 11.3}] $fb_y 0.48
 via3 [expr {$c2_x + 11.85}] $fb_y
 
 # ---- Array exits --------------------------------------------------------------
-# Wires leave past the right edge of the array and fall to their tracks. The
-# upper a wire turns down first so that no riser crosses another wire.
-lassign [unit_at 0 4] corner_x corner_y
-set exit_x [expr {max($corner_x + 13.0, $vdd_x + 1.5)}]
-set exits [list a $a_y fb $fb_y sum $sum_y]
+# Wires leave past the left edge of the array, beside the switches, and fall
+# to their tracks. The lowest wire turns down first so that no riser crosses
+# another wire, and the shield falls between the sum and fb risers.
+set exit_x [expr {$switch_vdd_x - 0.8}]
+set exits [list \
+    a      $a_y      [expr {$c1b_x - 6}]     0.4 \
+    fb     $fb_y     [expr {$c2_x + 11.85}]  0.4 \
+    shield $shield_y [expr {$c2_x + 12.85}]  0.5 \
+    sum    $sum_y    [expr {$c1b_x + 11.85}] 0.4]
 set k 0
-foreach {net y} $exits {
-    set x [expr {$exit_x + 0.8 * $k}]
-    horizontal m3 $y [expr {$net eq "a" ? $c1a_x - 6 : ($net eq "fb" ? $c2_x + 11.85 : $c1a_x + 11.85)}] \
-        [expr {$x + 0.2}] 0.4
-    vertical m3 $x [expr {$y + 0.2}] [track drain $net] 0.4
+foreach {net y end width} $exits {
+    set x [expr {$exit_x - 0.8 * $k}]
+    horizontal m3 $y [expr {$x - 0.2}] $end $width
+    vertical m3 $x [expr {$y + $width / 2.0}] [track drain $net] $width
     via2 $x [track drain $net]
     pin drain $net $x
     incr k
 }
+set exits_left [expr {$exit_x - 0.8 * ($k - 1)}]
 
 # Dummy ring to vss, from the strip of the lower right dummy
-set x [expr {$exit_x + 0.8 * $k}]
+lassign [unit_at 0 4] corner_x corner_y
+set x [expr {max($corner_x + 13.0, $vdd_x + 1.5)}]
 horizontal m4 $corner_y [expr {$corner_x + 11.7}] [expr {$x + 0.2}] 1.0
 via3 $x $corner_y
 vertical m3 $x $corner_y [track drain vss]
@@ -304,7 +328,7 @@ set shared [list]
 foreach net $gate_tracks {
     if {[info exists pins(gate,$net)] && [info exists pins(drain,$net)]} { lappend shared $net }
 }
-set link_x [expr {$vss_x - 1.2}]
+set link_x [expr {$exits_left - 0.8}]
 set port_x [expr {$link_x - 0.8 * [llength $shared] - 0.6}]
 
 set load_half [expr {$load_side / 2.0}]
@@ -338,6 +362,12 @@ foreach net $shared {
     pin drain $net $x
     incr k
 }
+
+# The shield runs wherever sum and fb do
+foreach net {sum fb} {
+    pin drain shield [tcl::mathfunc::max {*}$pins(drain,$net)]
+}
+pin drain shield $port_x
 
 foreach key [array names pins] {
     lassign [split $key ,] channel net
