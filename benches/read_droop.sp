@@ -7,9 +7,8 @@ CUNA held CDS output through a 32-cycle Read at full-scale photocurrent
 .include common/frame.spice
 .include common/sequencer32.spice
 
-* The column build of the sequencer reads for 32 cycles, one a channel, so
-* the channel read in the last slot holds for 31 cycles longer than the
-* first. Its longer start-up only delays the first frame.
+* The column build of the sequencer holds Read for 32 cycles, one slot a
+* channel. Its longer start-up only delays the first frame.
 .param read_cycles    = 32
 .param startup_cycles = {column_startup_cycles}
 
@@ -50,36 +49,42 @@ set num_threads=1
 save col seq_sel clock_period xch.xlane.csc xch.xlane.cds
 run
 
-* ---- Read slots ---------------------------------------------------------------
-* Column level 100 ns before the end of the first and of the last slot
+* ---- Levels -------------------------------------------------------------------
+* The CDS output 100 ns before Read and before its end, and the column level
+* 100 ns before the end of the first and of the last slot
 meas tran tsel2  when v(seq_sel)=0.85 rise=2
 meas tran tend2  when v(seq_sel)=0.85 fall=2
 meas tran tsel3  when v(seq_sel)=0.85 rise=3
 meas tran tend3  when v(seq_sel)=0.85 fall=3
 let period = v(clock_period)[0]
-let first2 = tsel2 + period - 100n
+let start2 = tsel2 - 100n
+let start3 = tsel3 - 100n
 let last2  = tend2 - 100n
-let first3 = tsel3 + period - 100n
 let last3  = tend3 - 100n
-meas tran vdark_first find v(col) at=$&first2
-meas tran vdark_last  find v(col) at=$&last2
-meas tran vfull_first find v(col) at=$&first3
-meas tran vfull_last  find v(col) at=$&last3
-meas tran csc_first   find v(xch.xlane.csc) at=$&first3
-meas tran csc_last    find v(xch.xlane.csc) at=$&last3
-meas tran cds_first   find v(xch.xlane.cds) at=$&first3
-meas tran cds_last    find v(xch.xlane.cds) at=$&last3
+let first2 = tsel2 + period - 100n
+let first3 = tsel3 + period - 100n
+meas tran cds_dark       find v(xch.xlane.cds) at=$&start2
+meas tran cds_dark_end   find v(xch.xlane.cds) at=$&last2
+meas tran cds_full       find v(xch.xlane.cds) at=$&start3
+meas tran cds_full_end   find v(xch.xlane.cds) at=$&last3
+meas tran col_dark_first find v(col) at=$&first2
+meas tran col_full_first find v(col) at=$&first3
+meas tran col_full_last  find v(col) at=$&last3
+meas tran csc_start      find v(xch.xlane.csc) at=$&start3
+meas tran csc_end        find v(xch.xlane.csc) at=$&last3
 
 * ---- Figures ------------------------------------------------------------------
-* Full scale is the column step of the full-scale frame in its first slot
+* Full scale is the CDS output step of the full-scale frame at the start of
+* Read, and the column step in its first slot
 let read_cycles_run = (tend3 - tsel3) / period
-let full_scale_v = vdark_first - vfull_first
-let droop_mv = (vfull_last - vfull_first) * 1000
-let droop_pct = abs(vfull_last - vfull_first) / full_scale_v * 100
-let dark_droop_pct = abs(vdark_last - vdark_first) / full_scale_v * 100
-let cds_droop_mv = (cds_last - cds_first) * 1000
-let csc_move_v = csc_last - csc_first
-print read_cycles_run full_scale_v droop_mv dark_droop_pct cds_droop_mv csc_move_v
+let full_scale_v = cds_dark - cds_full
+let droop_mv = (cds_full_end - cds_full) * 1000
+let droop_pct = abs(cds_full_end - cds_full) / full_scale_v * 100
+let dark_droop_pct = abs(cds_dark_end - cds_dark) / full_scale_v * 100
+let column_full_scale_v = col_dark_first - col_full_first
+let column_droop_pct = abs(col_full_last - col_full_first) / column_full_scale_v * 100
+let csc_move_v = csc_end - csc_start
+print read_cycles_run full_scale_v droop_mv dark_droop_pct column_full_scale_v column_droop_pct csc_move_v
 echo "droop_pct = $&droop_pct"
 .endc
 .end
