@@ -33,7 +33,7 @@ channel: deps rtl layout
 
 # Every bench at its three corners, schematic netlists
 corners: deps rtl layout
-	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup --samples 0
+	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup read_droop --samples 0
 
 # Every configuration runs, and the target fails after the last if any failed
 signoff: deps rtl layout
