@@ -452,3 +452,50 @@ The source-follower reference lane first had an NMOS row select. At the
 follower's 1.3 V output at ff_85C_1v90 the switch sat near saturation and
 acted as a second follower, so the lane's gain fell to 0.43. A transmission
 gate, as in the column buffer, brings it to 0.82 to 0.84 at every corner.
+
+## 41 Device generators under micron units
+
+The first hold and buffer scripts set `units microns` before they called
+the kit's device generators. The generators then drew the wrong geometry,
+with hundreds of DRC errors and every port shorted in LVS. Each device is
+now generated first, and the units are set afterwards, with every device's
+extent read from its own cell.
+
+## 42 Metal-2 spacing in the hold switch
+
+At the hold switch's 0.42 um finger width, the gate via on its pad came
+0.115 um from the stripe via in metal 2, under the 0.14 um rule. The gate
+vias now sit 0.06 um lower on their pads.
+
+## 43 Held node beside the hold's input
+
+In the first hold layout the in and out stripes both rose to tracks above
+the device row, and the metal-3 risers coupled 0.70 fF from in to out. The
+hold_droop bench read 91.3 uV at ff_85C_1v90 against its 100 uV limit
+(extracted), with 0.9 uV on the schematic. The in stripes now drop to the
+lower channel, which brings the coupling to 0.31 fF and the droop to
+39.5 uV (`signoff run signoff/cuna_hold.toml` on the merged tree).
+
+## 44 Frame parameters in a control block
+
+ngspice cannot read a netlist `.param` inside a `.control` measure and has
+no `sum()`. The hold_droop bench first lost its two measurement times this
+way. It now reads them from a PWL marker source built from the frame
+parameters, and buf_gain counts points with `mean()*length()`.
+
+## 45 Clamp stripes of the CDS stage side by side
+
+After the CDS switches were moved beside the array's exit and vss shields
+were put between sum and fb, the clamp switch's sum and fb contacts still
+rose side by side for about 20 um. The fb-sum coupling read 48.95 fF
+against 44.5 fF for one unit alone, and cds_gain 1.9921 to 1.9933
+(extracted). The clamp's sum contacts now drop to the lower channel, and
+the shield under the array is 0.5 um wide, which gives 46.94 fF and
+1.9946 to 1.9953.
+
+## 46 Read droop over 31 cycles
+
+The first read_droop bench read the column from the end of slot 1 to the
+end of slot 32, which spans 31 cycles rather than the whole Read. It now
+reads the CDS output from just before Read to its end, with full scale
+taken at the same node in the same run.
