@@ -474,7 +474,7 @@ the device row, and the metal-3 risers coupled 0.70 fF from in to out. The
 hold_droop bench read 91.3 uV at ff_85C_1v90 against its 100 uV limit
 (extracted), with 0.9 uV on the schematic. The in stripes now drop to the
 lower channel, which brings the coupling to 0.31 fF and the droop to
-39.5 uV (`signoff run signoff/cuna_hold.toml` on the merged tree).
+39.5 uV (`signoff run signoff/cuna_hold.toml`, extracted, at commit 3bd1894).
 
 ## 44 Frame parameters in a control block
 
