@@ -69,10 +69,22 @@ XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12 
 * near 0.7 us at ss_n40C_1v70. A follower there would add its offset to every
 * channel's dark level, and a filter made the first frame after Start-up lag
 * at ss.
-XRT   vdd   vcm   vss  sky130_fd_pr__res_high_po  w=1.05  l=495 $ vcm at two thirds of vdd
-XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=1.05  l=123 $ vcm 0.15 V above the clamp level
-XRA   vtop  vref0 vss  sky130_fd_pr__res_high_po  w=1.05  l=249 $ clamp level 0.3 V above the replica's target
-XRB   vref0 vss   vss  sky130_fd_pr__res_high_po  w=1.05  l=621 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
+* The string is drawn as one interleaved array of 12 equal legs, 4:1:2:5
+* from vdd, so each tap keeps its ratio under gradients. The legs are 123.75 um
+* against the 495, 123, 249 and 621 um that the four resistors had, which
+* moves C and A by 0.6% and B by 0.4%.
+XRT1  vdd   t1    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75 $ vcm at two thirds of vdd
+XRT2  t1    t2    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRT3  t2    t3    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRT4  t3    vcm   vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRC   vcm   vtop  vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75 $ vcm 0.15 V above the clamp level
+XRA1  vtop  a1    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75 $ clamp level 0.3 V above the replica's target
+XRA2  a1    vref0 vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRB1  vref0 b1    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75 $ replica's target, 0.75 V at 1.8 V, clear of the degenerated load's knee
+XRB2  b1    b2    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRB3  b2    b3    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRB4  b3    b4    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
+XRB5  b4    vss   vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
 
 * Clamp gate: a copy of the clamp device conducting 0.25 uA at the clamp level
 XMCD  vclp  vclp  vtop  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32  l=0.5  nf=8  ad=4.6  as=5.8  pd=37  ps=46 $ same as the channel's clamp device
