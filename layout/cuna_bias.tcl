@@ -137,10 +137,11 @@ lappend rows mos {
 # has RS turned by 90 degrees and the snakes by 180. M1R and M2R have their
 # gate contacts below, where the CSC has them above, which leaves the current
 # flowing the same way. Two units in series give twice each resistance.
+# M2R and RGR1 lead the row, next to the trunk of x.
 lappend rows mos {
+    M2R   pfet_01v8_lvt  10    1  4  x    vcasp_line  d1r    vdd
     RGR1  rload  x    xm
     RGR2  rload  xm   vss
-    M2R   pfet_01v8_lvt  10    1  4  x    vcasp_line  d1r    vdd
     M1R   pfet_01v8_lvt  8.75  1  4  d1r  vrst        s1r    s1r
     RSR2  rsource  s1r  s1m
     RSR1  rsource  s1m  vdd
