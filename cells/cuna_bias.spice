@@ -70,9 +70,10 @@ XMN3C vcasp_raw gmn  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=4  nf=1  ad=0.12 
 * channel's dark level, and a filter made the first frame after Start-up lag
 * at ss.
 * The string is drawn as one interleaved array of 12 equal legs, 4:1:2:5
-* from vdd, so each tap keeps its ratio under gradients. The legs are 123.75 um
-* against the 495, 123, 249 and 621 um that the four resistors had, which
-* moves C and A by 0.6% and B by 0.4%.
+* from vdd, so each tap keeps its ratio under gradients. Against four
+* resistors of 495, 123, 249 and 621 um, the equal legs lower vref0 by
+* 0.4 mV and vcm and the clamp tap by 2 mV (bias_block, schematic, every
+* corner).
 XRT1  vdd   t1    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75 $ vcm at two thirds of vdd
 XRT2  t1    t2    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
 XRT3  t2    t3    vss  sky130_fd_pr__res_high_po  w=1.05  l=123.75
