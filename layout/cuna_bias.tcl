@@ -495,12 +495,27 @@ foreach {kind list} $rows {
         }
     }
 
-    # Channel above the row, one track per net
+    # Channel above the row, one track per net. The bypass controls take the
+    # top tracks, behind a supply track, because fast falling next to the
+    # filtered cascode line left the first frame's held cascode bias 1.8 mV
+    # low.
     set nets {}
     foreach p $pins {
         if {[lindex $p 0] == $row_index && [lindex $p 1] ni $nets} {
             lappend nets [lindex $p 1]
         }
+    }
+    set controls {}
+    foreach net {fast fast_n} {
+        if {$net in $nets} { lappend controls $net }
+    }
+    if {[llength $controls]} {
+        set shield [lindex [lmap net {vdd vss} {expr {$net in $nets ? $net : [continue]}}] 0]
+        set quiet {}
+        foreach net $nets {
+            if {$net ni $controls && $net ne $shield} { lappend quiet $net }
+        }
+        set nets [concat $quiet $shield $controls]
     }
     set first [expr {$row_top + 2.0}]
     set index 0
