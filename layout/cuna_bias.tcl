@@ -428,7 +428,6 @@ proc mim_place {size top bottom left base} {
 # Wells of other nets and the 3.3 V natives stand 1.4 um apart
 set track_pitch 0.7
 set base 0.0
-set channels {}
 set row_index 0
 foreach {kind list} $rows {
     set x 0.0
@@ -510,7 +509,10 @@ foreach {kind list} $rows {
         if {$net in $nets} { lappend controls $net }
     }
     if {[llength $controls]} {
-        set shield [lindex [lmap net {vdd vss} {expr {$net in $nets ? $net : [continue]}}] 0]
+        set shield ""
+        foreach net {vdd vss} {
+            if {$shield eq "" && $net in $nets} { set shield $net }
+        }
         set quiet {}
         foreach net $nets {
             if {$net ni $controls && $net ne $shield} { lappend quiet $net }
@@ -526,7 +528,6 @@ foreach {kind list} $rows {
     set base [expr {$first + ($index - 1) * $track_pitch + 1.5}]
     incr row_index
 }
-set row_count $row_index
 
 # ------------------------------------------------------------------------------
 # Wiring
