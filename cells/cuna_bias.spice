@@ -110,10 +110,10 @@ XML1  vss   x     xs    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  nf=1  ad=0.5
 XMP5  rs    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8      w=2  l=16 nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ 0.5 uA
 XML2  vss   vref0 rs    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ level shift
 XMN9  tail  iref  vss   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=4 nf=1  ad=0.15  as=0.15  pd=2    ps=2 $ 0.5 uA tail, low gm for the loop
-XMA1  na    xs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ pair
-XMA2  g     rs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=1  ad=0.58  as=0.58  pd=4.6  ps=4.6 $ pair
-XMA3  na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=1  ad=0.44  as=0.44  pd=3.6  ps=3.6 $ mirror, diode on the replica side, wide enough to centre na on g over the corners
-XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=1  ad=0.44  as=0.44  pd=3.6  ps=3.6 $ mirror
+XMA1  na    xs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16 $ pair, two fingers drawn common-centroid with XMA2
+XMA2  g     rs    tail  vss  sky130_fd_pr__nfet_01v8      w=2  l=2  nf=2  ad=0.58  as=0.58  pd=5.16  ps=5.16 $ pair
+XMA3  na    na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=2  ad=0.44  as=0.44  pd=4.16  ps=4.16 $ mirror, diode on the replica side, wide enough to centre na on g over the corners, two fingers as XMA1
+XMA4  g     na    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=2  nf=2  ad=0.44  as=0.44  pd=4.16  ps=4.16 $ mirror
 
 * Compensation. The replica's output pole lies near 1 MHz because of its poly
 * load, so the zero of XRZ is placed close to it.
