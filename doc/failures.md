@@ -499,3 +499,44 @@ The first read_droop bench read the column from the end of slot 1 to the
 end of slot 32, which spans 31 cycles rather than the whole Read. It now
 reads the CDS output from just before Read to its end, with full scale
 taken at the same node in the same run.
+
+## 47 Split mirror copies in the bias generator
+
+The first bias layout split the reference mirrors into parallel halves for
+a common-centroid placement. In the extracted block the beta multiplier's
+current fell by a fifth, vcasp fell by 29 and 17 mV and vbcas by 34 mV,
+because a narrower finger shifts the threshold against the copies that stay
+whole (XMG1 against XMG2, XMN0 against XMN3, XMG4 against XMN3C, and the
+XMP0 family). Every copy now keeps its schematic finger in one sequence
+about its reference between dummies, and only pairs whose halves share no
+gate with a whole device are split (the error amplifier's pair and mirror
+and the follower's pair). The extracted operating point then matched the
+schematic within 1 mV. A true common-centroid mirror needs unit-sized
+copies in the schematic, which was not done.
+
+## 48 Wire on the replica output
+
+The first bias placement spread the replica output x over four rows, with
+its trunk at the far edge, which put 102 fF on x. With the replica's poly
+load of about 700 kohm, that wire sets the loop's second pole, and
+replica_pm fell to 84.4 deg at ss_n40C_1v70 and 74.4 deg at ff_85C_1v90
+(extracted), against 104.4 and 93.1 deg on the schematic. Every device on
+x now sits in two neighbouring rows with the whole error amplifier in one
+row and the loop's trunks nearest the rows, which leaves 30 fF on x and
+replica_pm at 99.96 and 87.95 deg.
+
+## 49 fast beside the filtered cascode line
+
+In the bias layout the track of fast ran beside that of vcasp_line
+(8.3 fF). When fast fell at the end of Start-up it left the first frame's
+held cascode bias 1.3 mV low, against 0.07 mV on the schematic. fast and
+fast_n now run on the top tracks behind a supply track, which brings the
+coupling to 1.4 fF and the lag to 0.17 mV.
+
+## 50 Wells and MIM spacing in the bias layout
+
+Merged well rectangles stopped 0.005 um short of the generator's rounded
+wells (nwell.2a), tracks came too close to the MIM bottom plates (capm.2b
+and capm.11), and one well strip crossed the NMOS of a mixed row and
+shorted vcasp to vdd in LVS. The wells now overlap by one grid step, the
+first track starts 2 um above each row, and every device ends a well strip.
