@@ -57,9 +57,11 @@ sampled from the reference string through Reset and Settle, so the channel
 reads its first frame after a supply dip within 1 mV without a new
 start-up.
 
-cuna_reset, cuna_csc and cuna_cds are drawn in Magic by layout/CELL.tcl, each
-with its own configuration signoff/CELL.toml (DRC, LVS and one row on the
-block alone), and every channel bench simulates their extracted netlists.
+Every analog block (cuna_reset, cuna_csc, cuna_cds, cuna_bias, cuna_hold and
+cuna_buf) is drawn in Magic by layout/CELL.tcl, which also writes its LEF
+abstract. Each has its own configuration signoff/CELL.toml (DRC, LVS, the
+LEF check and one row on the block alone), and every channel bench
+simulates their extracted netlists.
 
 ## 2 Results
 
@@ -135,11 +137,12 @@ Further targets:
 | Target            | Action                                                       |
 |-------------------|--------------------------------------------------------------|
 | `make rtl`        | Builds the sequencer for co-simulation                        |
-| `make layout`     | Builds build/gds/CELL.gds from each layout/CELL.tcl in Magic  |
+| `make layout`     | Builds build/gds/CELL.gds and build/lef/CELL.lef from each layout/CELL.tcl in Magic |
 | `make layout-png` | Writes doc/layout_CELL.png from each built GDS                |
 | `make corners`    | Runs every channel bench at its three corners                 |
 | `make crossings`  | Runs the channel benches at the corner crossings              |
 | `make column-dip` | Runs the 1x32 column through a supply dip at one corner       |
+| `make column-corners` | Runs the 1x32 column bench at ss_n40C_1v70 and ff_85C_1v90 |
 | `make seq-bench`  | Runs the self-checking sequencer testbench                    |
 | `make seq-reset`  | Runs the sequencer reset test in Icarus                       |
 | `make seq-flow`   | Takes the sequencer through the stock OpenROAD flow           |
