@@ -22,12 +22,15 @@ The crossings are listed below.
 
 ## 2 Results
 
-The channel's benches were run again at the four crossings after the CSC,
-the CDS OTA and the column buffer were changed for noise and offset, with
-`signoff sim build/crossings/cuna_crossings.toml csc noise ramp ota frame
-short settle replica startup follow dip --samples 0 -j 4` on the tree of
-commit 01619ec, the configuration that `make crossings` generates. The
-earlier run at commit 72818da is replaced by this one.
+The channel's benches were run again at the four crossings once every
+analog block was drawn, with `signoff sim build/crossings/cuna_crossings.toml
+csc noise ramp ota frame short settle replica startup follow dip read_droop
+--samples 0 -j 4` on the tree of commit 01acdec, the configuration that
+`make crossings` generates. The reset switch, CSC, CDS stage, bias
+generator, holds and buffer are simulated from their extracted layouts, and
+the source-follower reference lane and the follower bench's own follower
+copy from their schematics. This run replaces the one at commit 01619ec,
+which had the bias generator, holds and buffer on their schematics.
 
 Each figure is judged against the limit of its row in the specification or
 the project, although no row is checked at the crossings by sign-off. The
@@ -37,24 +40,25 @@ channel_noise misses at the locked corners too and stands in signoff/pending.
 
 | Figure (limit)                         | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low | Margin |
 |----------------------------------------|--------------|-------------|---------------------|---------------------|--------|
-| csc.gain (at least 20)                 | 41           | 35.3        | 42.6                | 29.9                | 49%    |
-| csc.miller (at most 3)                 | 1.03         | 1.16        | 1.22                | 0.78                | 59%    |
-| csc.gain_swing (at least 20)           | 41           | 34.3        | 42.6                | 27.4                | 37%    |
-| noise.enc_e (at most 100 e-)           | 40.7         | 78          | 67.8                | 55.5                | 22%    |
-| noise.channel_noise_e (at most 45 e-)  | 39           | 61.7        | 48.9                | 54.5                | -37%   |
-| noise.noise_saving (at least 3)        | 15.7         | 11.6        | 12.3                | 12.1                | 287%   |
-| noise.dynamic_range (at least 430)     | 884          | 462         | 531                 | 648                 | 7.4%   |
-| ramp.swing_v (at least 0.6 V)          | 0.91         | 0.73        | 0.88                | 0.61                | 1.7%   |
-| ota.pm_deg (at least 60)               | 75.9         | 72.9        | 73.5                | 78.2                | 22%    |
-| frame.ratio_error_pct (at most 2)      | 0.54         | 0.94        | 1.46                | 0.55                | 27%    |
-| frame.bright_swing_v (at least 0.6 V)  | 1            | 0.73        | 0.91                | 0.81                | 22%    |
-| short.ratio_error_pct (at most 2)      | 0.36         | 0.38        | 2.28                | 3.1                 | -55%   |
-| settle.residue_e (at most 10 e-)       | 5.6          | 2.4         | 13.5                | 0.5                 | -35%   |
-| replica.pm_deg (at least 60)           | 104.1        | 92.9        | 99.5                | 96.1                | 55%    |
-| startup.settle_us (at most 16)         | 11.2         | 10.3        | 11.9                | 10.9                | 26%    |
-| follow.pm_deg (at least 60)            | 82.8         | 78.8        | 80.9                | 81.1                | 31%    |
+| csc.gain (at least 20)                 | 41           | 35.7        | 42.9                | 30.1                | 50%    |
+| csc.miller (at most 3)                 | 1.03         | 1.17        | 1.22                | 0.79                | 59%    |
+| csc.gain_swing (at least 20)           | 41           | 34.6        | 42.9                | 26.9                | 35%    |
+| noise.enc_e (at most 100 e-)           | 40.7         | 77.8        | 67.7                | 55.5                | 22%    |
+| noise.channel_noise_e (at most 45 e-)  | 39.1         | 61.5        | 48.8                | 54.4                | -37%   |
+| noise.noise_saving (at least 3)        | 15.5         | 11.6        | 12.2                | 12.0                | 286%   |
+| noise.dynamic_range (at least 430)     | 884          | 463         | 532                 | 649                 | 7.7%   |
+| ramp.swing_v (at least 0.6 V)          | 0.91         | 0.74        | 0.88                | 0.63                | 5.4%   |
+| ota.pm_deg (at least 60)               | 75.4         | 72.6        | 73.3                | 78.2                | 21%    |
+| frame.ratio_error_pct (at most 2)      | 0.57         | 0.95        | 1.47                | 0.54                | 26%    |
+| frame.bright_swing_v (at least 0.6 V)  | 1.02         | 0.74        | 0.92                | 0.83                | 23%    |
+| short.ratio_error_pct (at most 2)      | 0.47         | 0.61        | 2.39                | 2.98                | -49%   |
+| settle.residue_e (at most 10 e-)       | 6.2          | 2.5         | 13.5                | 0.6                 | -35%   |
+| replica.pm_deg (at least 60)           | 99.1         | 88.3        | 91.8                | 93.5                | 47%    |
+| startup.settle_us (at most 16)         | 11.3         | 10.6        | 12.1                | 10.9                | 25%    |
+| follow.pm_deg (at least 60)            | 83.0         | 79.1        | 81.1                | 81.4                | 32%    |
 | dip.bad_frames (at most 1)             | 0            | 0           | 0                   | 0                   | 100%   |
-| dip.first_frame_mv (at most 0.3 mV)    | 0.032        | 0.001       | 0.005               | 0.004               | 89%    |
+| dip.first_frame_mv (at most 0.3 mV)    | 0.030        | 0.002       | 0.014               | 0.003               | 90%    |
+| read_droop.droop_pct (at most 0.1%)    | 0.025        | 0.043       | 0.042               | 0.029               | 57%    |
 
 Three figures miss at the passive crossings, and they stand in
 signoff/pending as crossing_rc_low and crossing_rc_high.
@@ -62,13 +66,13 @@ signoff/pending as crossing_rc_low and crossing_rc_high.
 - At ss_n40C_1v70 with low resistors the constant-gm current is at its
   highest for the cold corner while the cascode drop, part of which follows
   the resistor corner, is at its lowest. M1 is then near triode, the gain
-  falls from 29.9 at the reset point to 27.4 along the swing, and the ratio
-  error at tint = 4 is 3.1%. The ramp swing now meets its limit there by
-  2%, against 0.57 V before the source degeneration was shortened.
+  falls from 30.1 at the reset point to 26.9 along the swing, and the ratio
+  error at tint = 4 is 2.98%. The ramp swing meets its limit there by 5%.
 - At ff_85C_1v90 with high resistors and capacitors the CSC output's time
   constant is the longest, and Settle leaves 13.5 e- of the node's reset
-  sample in the CDS difference. The ratio error at tint = 4 is 2.28%, which
-  was 1.95% before the source degeneration was shortened (failure note 38).
+  sample in the CDS difference. The ratio error at tint = 4 is 2.39%, which
+  was 1.95% before the source degeneration was shortened (failure note 38)
+  and 2.28% before the CDS stage's routing was mended (design review L2).
 
 Cascode drops that follow only temperature or only the resistor corner, and
 a load degeneration 1.5 times longer, were tried on the schematic at these

@@ -369,12 +369,26 @@ frame bench's bright frames, from .ci/run in a fresh clone at commit
 | ss_n40C_1v70 | 1.164          | 0.952                             | 0.815                              |
 | ff_85C_1v90  | 1.525          | 1.000                             | 0.882                              |
 
-The three drawn blocks are shown below (reset switch, CSC stage, CDS stage),
-as written by `make layout-png` from the built GDS.
+The six drawn blocks are shown below (reset switch, CSC stage, CDS stage,
+bias generator, hold and column buffer), as written by `make layout-png`
+from the built GDS. Their areas, from their own sign-off runs, are given
+in the table below.
+
+| Block      | Area (um2) |
+|------------|------------|
+| cuna_reset | AREA_cuna_reset |
+| cuna_csc   | AREA_cuna_csc |
+| cuna_cds   | AREA_cuna_cds |
+| cuna_bias  | AREA_cuna_bias |
+| cuna_hold  | AREA_cuna_hold |
+| cuna_buf   | AREA_cuna_buf |
 
 ![cuna_reset layout](layout_cuna_reset.png)
 ![cuna_csc layout](layout_cuna_csc.png)
 ![cuna_cds layout](layout_cuna_cds.png)
+![cuna_bias layout](layout_cuna_bias.png)
+![cuna_hold layout](layout_cuna_hold.png)
+![cuna_buf layout](layout_cuna_buf.png)
 
 The noise at ff_85C_1v90 is the worst, and its weighted spectrum and the
 largest device shares are shown below. The bench detector's leakage diode
