@@ -35,11 +35,27 @@ channel: deps rtl layout
 corners: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup read_droop --samples 0
 
-# Every configuration runs, and the target fails after the last if any failed
+# Every configuration runs, and the target fails after the last if any
+# failed. The drawn blocks' own configurations run on one core beside the
+# channel's, whose column bench sets the pace, and their logs follow its.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+SIGNOFF_LOGS  := build/signoff-logs
+
 signoff: deps rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS); status=0; \
+	( for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+	done ) & blocks=$$!; \
+	echo "---- signoff run $(CONFIG) ----"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "---- signoff run $$config ----"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # Tables and curves from the last sign-off run and model records
