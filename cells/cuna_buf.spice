@@ -11,7 +11,7 @@
 * mismatch adds straight to the dark level after CDS, and the kit bins the
 * native device only up to L = 0.9 um, so the gate area comes from width. Weak
 * inversion also halves the level's change with the sink current.
-XMF   vdd  in    src  vss sky130_fd_pr__nfet_03v3_nvt w=180 l=0.5 nf=36 ad=26.1 as=27.6 pd=190 ps=201 $ 90 um2 for about 1 mV of Vgs sigma
+XMF   vdd  in    src  vss sky130_fd_pr__nfet_03v3_nvt w=180 l=0.5 nf=10 ad=26.1 as=31.3 pd=183 ps=220 $ 90 um2 for about 1 mV of Vgs sigma
 
 * ---- Select switch ------------------------------------------------------------
 * Low-threshold halves, because standard ones leave a dead band near 0.9 V at

@@ -7,12 +7,16 @@
 # ------------------------------------------------------------------------------
 # One row, left to right. Each entry: name, device, finger width, length,
 # fingers, nets of the diffusion stripes from the left, nets of the gates.
-# XMF is 36 fingers in one array with a dummy finger at each end. Its
-# threshold mismatch adds straight to every channel's dark level, so the end
-# fingers must see the same neighbours as the middle ones. The dummies have
-# gate and both stripes on src, so they carry no current.
+# XMF is 10 fingers of 18 um in one array with a dummy finger at each end.
+# Its threshold mismatch adds straight to every channel's dark level, so the
+# end fingers must see the same neighbours as the middle ones. The dummies
+# have gate and both stripes on src, so they carry no current. Each drawn
+# finger is a device of its own in the extracted netlist, and 36 fingers of
+# 5 um made the 32-lane column bench outrun its time limit at ss_n40C_1v70.
+# The finger count must stay even, so that both ends are src.
 
-set follower_nf 36
+set follower_nf 10
+set follower_w  18
 set follower_stripes {src src}
 for {set j 1} {$j < $follower_nf} {incr j} {
     lappend follower_stripes [expr {$j % 2 ? "vdd" : "src"}]
@@ -21,7 +25,7 @@ lappend follower_stripes src src
 set follower_gates [concat src [lrepeat $follower_nf in] src]
 
 set nmos_row [list \
-    XMF   nfet_03v3_nvt  5    0.5  [expr {$follower_nf + 2}] $follower_stripes $follower_gates \
+    XMF   nfet_03v3_nvt  $follower_w   0.5  [expr {$follower_nf + 2}] $follower_stripes $follower_gates \
     XMK   nfet_01v8      3    4    3  {src ks src ks}  {vbsf vbsf vbsf} \
     XMKE  nfet_01v8      4    0.15 1  {ks vss}         {sel} \
     XMSN  nfet_01v8_lvt  4    0.15 1  {src col}        {sel} \
