@@ -540,3 +540,15 @@ wells (nwell.2a), tracks came too close to the MIM bottom plates (capm.2b
 and capm.11), and one well strip crossed the NMOS of a mixed row and
 shorted vcasp to vdd in LVS. The wells now overlap by one grid step, the
 first track starts 2 um above each row, and every device ends a well strip.
+
+## 51 Buffer fingers in the column bench
+
+The column buffer's follower was first drawn as 36 fingers of 5 um. The
+extracted netlist holds each drawn finger as a device of its own, so every
+lane gained 39 devices over the schematic's single nf=36 instance, and the
+32-lane column bench at ss_n40C_1v70 had not finished after its 40-minute
+limit (`make column-corners` at commit 01acdec, beside other runs), where
+the same bench with the buffer on its schematic took 30 minutes. The
+follower is now 10 fingers of 18 um, with the same width, length and gate
+area, which leaves 18 devices in the extracted buffer against 44.
+buf_gain moved from 0.837 to 0.844 at ff_85C_1v90 (extracted).
