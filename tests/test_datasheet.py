@@ -343,3 +343,21 @@ def test_parts_kept_on_schematics_are_named():
     assert view_of(saving) == "extracted, SF lane from schematic"
     noise = Row(name="noise", about="", figure="noise.enc_e", views={"schematic"}, drawn=True)
     assert view_of(noise) == "extracted"
+
+
+def test_drawn_cells_come_from_the_channel_configuration(tmp_path):
+    from tools.datasheet import drawn_cells
+    config = tmp_path / "channel.toml"
+    config.write_text('[[cell]]\nname = "b"\nlayout = "b.gds"\n\n'
+                      '[[cell]]\nname = "a"\nlayout = "a.gds"\n\n'
+                      '[[cell]]\nname = "c"\nlayout = ""\n')
+    assert drawn_cells(config) == ["b", "a"]
+    config.write_text('[library]\ncells = ["a"]\n')
+    with pytest.raises(InputError):
+        drawn_cells(config)
+
+
+def test_an_escaped_bar_stays_inside_its_cell():
+    from tools.datasheet import _cells
+    assert _cells(r"| \|x - y\| error | ≤ 5 | 2 |") == ["|x - y| error", "≤ 5", "2"]
+    assert _cells("| a | b |") == ["a", "b"]

@@ -118,6 +118,17 @@ def load_rows(config):
     return rows
 
 
+def drawn_cells(config):
+    """Cells that the channel's configuration simulates from their layouts,
+    each signed off by a configuration of its own name."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    if not cells:
+        raise InputError(f"{config}: no drawn cell")
+    return cells
+
+
 def _config_chain(config):
     try:
         with open(config, "rb") as handle:
@@ -188,7 +199,9 @@ def _cells(line):
     line = line.strip()
     if not (line.startswith("|") and line.endswith("|")):
         return []
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    # A bar inside a cell is escaped (\|x - vref0\|)
+    return [cell.strip().replace("\\|", "|")
+            for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def view_of(row):
@@ -506,7 +519,7 @@ def main(argv=None):
         blocks["electrical"] = stamp(arguments.run) + "\n\n" + electrical_table(main_rows)
         blocks["results"] = stamp(arguments.run) + "\n\n" + results_table(main_rows)
         drawn = []
-        for cell in ("cuna_reset", "cuna_csc", "cuna_cds"):
+        for cell in drawn_cells(ROOT / "signoff" / "cuna.toml"):
             drawn += load_run(ROOT / "signoff" / f"{cell}.toml", folder / cell / "spec")
         blocks["drawn"] = stamp(arguments.run) + "\n\n" + electrical_table(drawn)
         ranges = corner_ranges(folder / "cuna" / "spec")
