@@ -185,12 +185,7 @@ set source_res_l    30
 # Generators
 # ------------------------------------------------------------------------------
 
-proc generate {cell device params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
-}
+source layout/common/cells.tcl
 
 # One cell per size, gate contacts below the channel
 set cells {}
@@ -615,10 +610,5 @@ foreach name {iref fast vrst vrst_out vbn vcasp vcm vclp vbota vbcas vbsf vdd vs
 # Output
 # ------------------------------------------------------------------------------
 
-file mkdir build/gds
-gds write build/gds/cuna_bias.gds
-
-# Abstract, every layer but the pins obstructed
-file mkdir build/lef
-lef write build/lef/cuna_bias.lef -hide
+write_views cuna_bias
 quit -noprompt

@@ -63,12 +63,7 @@ set ports {in out fb shr shr_n shs shs_n vcm vbota vbcas vdd vss}
 set load_side 44.7
 
 # ---- Generators ---------------------------------------------------------------
-proc generate {cell device params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
-}
+source layout/common/cells.tcl
 
 foreach {name device w l nf sd gates} [concat $switch_row $nmos_row $pmos_row] {
     generate cuna_cds_[string tolower $name] $device [list w $w l $l nf $nf]
@@ -128,14 +123,6 @@ set pmos_right [place_row $pmos_row $pmos_left]
 set row_top 0.0
 foreach device $placed {
     set row_top [expr {max($row_top, [lindex $device end])}]
-}
-
-proc gate_y {k}  { expr {-1.0 - 0.8 * $k} }
-proc drain_y {k} { global row_top; expr {$row_top + 1.0 + 0.8 * $k} }
-proc track {channel net} {
-    set k [lsearch -exact [set ::${channel}_tracks] $net]
-    if {$k < 0} { error "no $channel track for $net" }
-    return [${channel}_y $k]
 }
 
 # ------------------------------------------------------------------------------
@@ -395,10 +382,5 @@ foreach net $ports {
 # Output
 # ------------------------------------------------------------------------------
 
-file mkdir build/gds
-gds write build/gds/cuna_cds.gds
-
-# Abstract, every layer but the pins obstructed
-file mkdir build/lef
-lef write build/lef/cuna_cds.lef -hide
+write_views cuna_cds
 quit -noprompt

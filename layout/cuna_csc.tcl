@@ -36,12 +36,7 @@ set load_cap        16
 # Generators
 # ------------------------------------------------------------------------------
 
-proc generate {cell device params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
-}
+source layout/common/cells.tcl
 
 generate cuna_csc_xm1 pfet_01v8_lvt [list w $input_w l $input_l nf $input_nf botc 0]
 generate cuna_csc_xm2 pfet_01v8_lvt [list w $cascode_w l $cascode_l nf $cascode_nf botc 0]
@@ -403,10 +398,5 @@ foreach {name layer x y} $ports {
 # Output
 # ------------------------------------------------------------------------------
 
-file mkdir build/gds
-gds write build/gds/cuna_csc.gds
-
-# Abstract, every layer but the pins obstructed
-file mkdir build/lef
-lef write build/lef/cuna_csc.lef -hide
+write_views cuna_csc
 quit -noprompt

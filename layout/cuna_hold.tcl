@@ -35,12 +35,7 @@ set hold_side 39
 set gate_drop 0.06
 
 # ---- Generators ---------------------------------------------------------------
-proc generate {cell device params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
-}
+source layout/common/cells.tcl
 
 foreach {name device w l nf sd gates} [concat $nmos_row $pmos_row] {
     generate cuna_hold_[string tolower $name] $device [list w $w l $l nf $nf]
@@ -101,14 +96,6 @@ set pmos_right [place_row $pmos_row $pmos_left]
 set row_top 0.0
 foreach device $placed {
     set row_top [expr {max($row_top, [lindex $device end])}]
-}
-
-proc gate_y {k}  { expr {-1.0 - 0.8 * $k} }
-proc drain_y {k} { global row_top; expr {$row_top + 1.0 + 0.8 * $k} }
-proc track {channel net} {
-    set k [lsearch -exact [set ::${channel}_tracks] $net]
-    if {$k < 0} { error "no $channel track for $net" }
-    return [${channel}_y $k]
 }
 
 # ------------------------------------------------------------------------------
@@ -236,10 +223,5 @@ foreach net $ports {
 # Output
 # ------------------------------------------------------------------------------
 
-file mkdir build/gds
-gds write build/gds/cuna_hold.gds
-
-# Abstract, every layer but the pins obstructed
-file mkdir build/lef
-lef write build/lef/cuna_hold.lef -hide
+write_views cuna_hold
 quit -noprompt

@@ -79,11 +79,8 @@ foreach {name area} $ports {
     incr index
 }
 
-# ---- Output -------------------------------------------------------------------
-file mkdir build/gds
-gds write build/gds/cuna_reset.gds
+source layout/common/cells.tcl
 
-# Abstract, every layer but the pins obstructed
-file mkdir build/lef
-lef write build/lef/cuna_reset.lef -hide
+# ---- Output -------------------------------------------------------------------
+write_views cuna_reset
 quit -noprompt

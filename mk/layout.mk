@@ -19,7 +19,7 @@ layout-png: $(LAYOUT_PNG)
 
 # Magic runs in batch from the project root, where each script writes its
 # GDS and its LEF abstract
-build/gds/%.gds: layout/%.tcl layout/common/wiring.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	@mkdir -p $(@D)
 	@rm -f $@ build/lef/$*.lef
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 \
