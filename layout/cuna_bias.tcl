@@ -220,21 +220,6 @@ foreach item [split [string trim [lindex $rows end]] "\n"] {
 units microns
 source layout/common/wiring.tcl
 
-# The generator leaves the snake's end contacts at li, so metal 1 over mcon
-# is added here
-proc snake_ends {cell w leg legs over} {
-    set half_y [expr {$leg / 2.0 + $over}]
-    set x [expr {($legs - 1) / 2.0 * ($w + 0.48)}]
-    set y [expr {-$half_y + 1.91}]
-    load $cell -silent
-    foreach end [list -$x $x] {
-        rect mcon [expr {$end - $w / 2.0 + 0.08}] [expr {$y - 0.995}] \
-            [expr {$end + $w / 2.0 - 0.08}] [expr {$y + 0.995}]
-        rect m1   [expr {$end - $w / 2.0 + 0.02}] [expr {$y - 1.055}] \
-            [expr {$end + $w / 2.0 - 0.02}] [expr {$y + 1.055}]
-    }
-    return [list $x $half_y [expr {$x + $w / 2.0 + 0.83}]]
-}
 lassign [snake_ends cuna_bias_rdrain 2.85 $drain_res_leg $drain_res_legs 2.17] rdrain_end rdrain_half_y rdrain_half_x
 lassign [snake_ends cuna_bias_rload 0.35 $poly_load_leg $poly_load_legs 0.83] rload_end rload_half_y rload_half_x
 

@@ -136,23 +136,6 @@ proc gate_bar {name side} {
 # ------------------------------------------------------------------------------
 # Snake resistor contacts
 # ------------------------------------------------------------------------------
-# The generator leaves the snake's end contacts at li. Each gets metal 1 over
-# mcon here, in the device cell. Ends lie 1.91 inside the box, whose half
-# height exceeds half a leg by 2.17 (2.85 um wide) or 0.83 (0.35 um wide).
-
-proc snake_ends {cell w leg legs over} {
-    set half_y [expr {$leg / 2.0 + $over}]
-    set x [expr {($legs - 1) / 2.0 * ($w + 0.48)}]
-    set y [expr {-$half_y + 1.91}]
-    load $cell -silent
-    foreach end [list -$x $x] {
-        rect mcon [expr {$end - $w / 2.0 + 0.08}] [expr {$y - 0.995}] \
-            [expr {$end + $w / 2.0 - 0.08}] [expr {$y + 0.995}]
-        rect m1   [expr {$end - $w / 2.0 + 0.02}] [expr {$y - 1.055}] \
-            [expr {$end + $w / 2.0 - 0.02}] [expr {$y + 1.055}]
-    }
-    return [list $x $half_y [expr {$x + $w / 2.0 + 0.83}]]
-}
 
 lassign [snake_ends cuna_csc_xrd 2.85 $drain_res_leg $drain_res_legs 2.17] xrd_end xrd_half_y xrd_half_x
 lassign [snake_ends cuna_csc_xrg 0.35 $poly_load_leg $poly_load_legs 0.83] xrg_end xrg_half_y xrg_half_x
