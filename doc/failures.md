@@ -552,3 +552,13 @@ the same bench with the buffer on its schematic took 30 minutes. The
 follower is now 10 fingers of 18 um, with the same width, length and gate
 area, which leaves 18 devices in the extracted buffer against 44.
 buf_gain moved from 0.837 to 0.844 at ff_85C_1v90 (extracted).
+
+## 52 Fault patch left behind a redraw
+
+When the buffer's follower was redrawn as 10 fingers, the planted finger
+fault tests/faults/buf_follower_finger_on_src.patch still carried the old
+finger width in its context. It applied only with fuzz, which sign-off
+accepted in .ci/run at commit cb00516, where the fault was caught, but `git
+apply --check` refused it. The patch is now made against the current
+script, and every patch under tests/faults was checked with `git apply
+--check`.
