@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CROSSINGS_CONFIG  := build/crossings/cuna_crossings.toml
-CROSSINGS_BENCHES ?= csc noise ramp ota frame short settle replica startup follow dip read_droop
+CROSSINGS_BENCHES ?= csc noise ramp ota frame short settle replica startup follow dip read_droop late_read
 
 .PHONY: crossings
 
