@@ -18,7 +18,7 @@ set pair_gates   {vss vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vcm sum su
 
 set nmos_row [list \
     XSCN  nfet_01v8     0.5  0.15 1  {sum fb}              {shr}   \
-    XSIN  nfet_01v8_lvt 1    0.35 1  {a in}                {shs}   \
+    XSIN  nfet_01v8_lvt 2    0.35 1  {a in}                {shs}   \
     XMB3  nfet_01v8     0.5  8    1  {vbpc vss}            {vbcas} \
     XMB6  nfet_01v8     0.5  4    1  {vbnc vss}            {vbnc}  \
     XMB1  nfet_01v8     2    2    1  {vbp vss}             {vbota} \
@@ -44,7 +44,7 @@ set pmos_row {
 }
 set switch_row {
     XSCP  pfet_01v8     0.5  0.15 1  {sum fb}              {shr_n}
-    XSIP  pfet_01v8_lvt 1    0.35 1  {a in}                {shs_n}
+    XSIP  pfet_01v8_lvt 1.4  0.5  1  {a in}                {shs_n}
 }
 
 # Channel tracks, nearest the row first. A vss track (shield) lies between
@@ -129,15 +129,22 @@ foreach device $placed {
 # Device wiring
 # ------------------------------------------------------------------------------
 # Stripes rise on metal 3 to the drain channel above the row and gates fall to
-# the gate channel below it. Single-finger devices under 0.7 um of pitch step
-# their stripes outwards on metal 2 first, to keep the metal 3 risers apart.
+# the gate channel below it. Single-finger devices under 0.7 um of pitch, or
+# with a stripe that falls beside the gate riser, step their stripes outwards
+# on metal 2 first, to keep the metal 3 risers apart.
 # Dummy gates are strapped on metal 1 to the body rail. The unused upper gate
 # contacts get a metal 1 pad, since on short gates the kit's own is under the
 # minimum area (met1.6).
 
 foreach device $placed {
     lassign $device name type w nf pitch contact cx cy sd gates
-    set step [expr {($nf == 1 && $pitch < 0.7) ? 0.45 : 0.0}]
+    set falls 0
+    foreach net $sd {
+        if {$net in $low_nets} {
+            set falls 1
+        }
+    }
+    set step [expr {($nf == 1 && ($pitch < 0.7 || $falls)) ? 0.45 : 0.0}]
 
     set j 0
     foreach net $sd {

@@ -7,12 +7,15 @@ CROSSINGS_BENCHES ?= csc noise ramp ota frame short settle replica startup follo
 
 .PHONY: crossings
 
-# Results land in build/crossings/run/spec/table.md and values.csv; the
-# datasheet records them by hand with the commit that ran them.
+# Results land in build/crossings/run/spec/table.md and values.csv, and those
+# of read_droop at tint = 4 under build/crossings/run_tint4; the datasheet
+# records them by hand with the commit that ran them.
 crossings: deps rtl layout
 	$(PYTHON) tools/crossings_config.py signoff/cuna.toml $(CROSSINGS_CONFIG)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --samples 0 \
 		--out build/crossings/run
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) read_droop --at tint=4 --samples 0 \
+		--out build/crossings/run_tint4
 
 # ------------------------------------------------------------------------------
 # Column after a supply dip

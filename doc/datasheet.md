@@ -167,7 +167,14 @@ sequencer testbench take them.
 | Settle    | shr, shs        | 3 cycles         | CSC output settles, CDS clamped, vcm sampled  |
 | Integrate | shs             | tint cycles      | CDS output follows the CSC output             |
 | Hold      |                 | 1 cycle          | CDS output held                               |
-| Read      | sel             | 3 cycles, 32 in the column | Column driven, addr steps once a cycle |
+| Read      | rst, sel        | 3 cycles, 32 in the column | Column driven, addr steps once a cycle, node reset |
+
+rst is asserted through Read as well as Reset, so the CSC output rests at
+its reset level while the CDS input switch is open. Left to integrate the
+detector current through Read, the CSC output would climb toward vdd in a
+late slot of the column, where the low-threshold PMOS half of that switch
+leaks onto the held C1 plate. Hold keeps rst low, so rst never changes on
+the edge at which shs falls.
 
 A new tint takes effect at the next frame. The photocurrent also integrates
 during Settle, so the CSC range holds the signal of tint + 3 cycles, which

@@ -562,3 +562,41 @@ accepted in .ci/run at commit cb00516, where the fault was caught, but `git
 apply --check` refused it. The patch is now made against the current
 script, and every patch under tests/faults was checked with `git apply
 --check`.
+
+## 53 Held C1 plate in a late read slot
+
+With the column's 32-cycle Read at tint = 4, the detector current that goes
+on through Hold and Read carried the CSC output to 1.69 V by the end of Read
+at ff_85C_1v90. The low-threshold PMOS half of the open CDS input switch
+(1/0.35) then had its source within 0.2 V of its gate at vdd and charged the
+held C1 plate. A full-scale lane read 2.8% more signal in the last slot than
+in the first, the last slot's ratio error was 2.69% against the 2% limit,
+and read_droop at tint = 4 was 2.76% against 0.1% (late_read and read_droop
+benches, `signoff sim` at ff_85C_1v90 at commit f5275ff, every block
+extracted). read_droop had run at tint = 20 alone, where the full-scale
+current is a fifth as large, and no bench read a lane late at tint = 4.
+
+rst is now asserted through Read as well as Reset, so the CSC output rests
+at its reset level (0.69 V at ff_85C_1v90) while the switch is open. Hold is
+left without rst, so rst never changes on the edge at which shs falls. With
+that change alone the last slot read within 0.01% of the first, but a pixel
+at 100 times full scale at tint = 4, whose C1 plate is held near vdd, read
+0.76 V in the first slot and 0.59 V in the last at ff_85C_1v90, against 0.78
+and 0.79 V before, because the PMOS half now had the plate near vdd on one
+side and the reset level on the other. A DC run of that device at
+ff_85C_1v90 with its source at 1.78 V and its drain at 0.69 V gave 22 nA at
+1/0.35, 2.6 nA at 1/0.5 and 0.26 nA at 0.5/0.7, and the 0.35 um length is
+the main cause. The PMOS half is now 1.4/0.5 and the NMOS half 2/0.35, equal
+gate areas again, which leaves the switch's peak resistance at
+ss_n40C_1v70 at 16.7 kohm against 15.9 kohm. The bright lane then read 0.78
+V in the first slot and 0.71 V in the last. These bright-frame figures come
+from a scratch copy of the late_read bench with frames at 20 and 100 times
+full scale, at ff_85C_1v90, with every block extracted.
+
+After both changes, at ff_85C_1v90 and ss_n40C_1v70 (`signoff sim`, every
+block extracted), late_slot_ratio is 0.92% and 0.91% and the last slot reads
+within 0.006% of the first, short_tint_ratio at ss_n40C_1v70 fell from
+1.17% to 0.91% and settle_residue there is 6.9 e-. The CSC's step to its
+reset level at the start of Read moves the held CDS output by about 0.3 mV
+through the stage's extracted in-to-a coupling, within the first slot, and
+the read_droop figure now consists mostly of that step.
