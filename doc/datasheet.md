@@ -384,6 +384,14 @@ frame bench's bright frames, from .ci/run in a fresh clone at commit
 | ss_n40C_1v70 | 1.164          | 0.952                             | 0.815                              |
 | ff_85C_1v90  | 1.525          | 1.000                             | 0.882                              |
 
+In the column, whose Read lasts 32 cycles, the held CDS output of a pixel
+far above full scale loses some signal in later slots at the hot corner,
+because its C1 plate sits near vdd while the CSC output is reset. At
+ff_85C_1v90 and tint = 4 a pixel at 100 times full scale reads 0.78 V in
+the first slot and 0.71 V in the last, and one at 20 times reads 0.87 and
+0.84 V (a scratch copy of benches/late_read.sp with bright frames, on the
+tree of commit 6733c92, every block extracted).
+
 The six drawn blocks are shown below (reset switch, CSC stage, CDS stage,
 bias generator, hold and column buffer), as written by `make layout-png`
 from the built GDS. Their areas, from their own sign-off runs in .ci/run at commit cb00516,
