@@ -151,6 +151,11 @@ reach cryogenic temperatures, so no cryogenic figure is given.
 | Column load            |         | 2       |         | pF   |
 | Full-scale charge      |         | 36,000  |         | e-   |
 
+The bench detector is 0.5 pF with a 100 um2 leakage diode in parallel, whose
+junction capacitance adds to the integration node, so the conversion gain,
+full-scale step and noise in electrons given here are for that larger node,
+and a detector of 0.5 pF in all gives a larger step.
+
 The three corners of sign-off are tt_27C_1v80, ss_n40C_1v70 with passives
 high, and ff_85C_1v90 with passives low.
 
@@ -375,7 +380,7 @@ scale the reference is taken on the clamp, up to 0.1 V above the dark
 reference, so a pixel at 100 times full scale reads up to 0.14 V less
 signal than one at 20 times, still above the rated swing of 0.6 V. The
 table below gives the column signal (the dark level less the read) of the
-frame bench's bright frames, from .ci/run in a fresh clone at commit
+frame bench's bright frames at tint = 20, from .ci/run in a fresh clone at commit
 20989e4.
 
 | Corner       | Dark level (V) | Signal at 20 times full scale (V) | Signal at 100 times full scale (V) |
