@@ -243,6 +243,17 @@ def test_rows_run_at_a_setting_keep_it_as_a_note(run):
         rows_by_name(run)
 
 
+def test_row_at_two_settings_names_the_worst_in_either_order(run):
+    values = run / "values.csv"
+    base = values.read_text()
+    extra = ["gain,ss_n40C_1v70 tint=4,22.0,V/V,layout",
+             "gain,ss_n40C_1v70 tint=20,45.0,V/V,layout"]
+    for lines in (extra, list(reversed(extra))):
+        values.write_text(base + "\n".join(lines) + "\n")
+        table = electrical_table(list(rows_by_name(run).values()))
+        assert "| gain | ≥ 20 | 40 | 22 (tint=4) | 30 |" in table
+
+
 # ---------------------------------------------------------------------------
 # CSC against the source-follower lane
 # ---------------------------------------------------------------------------

@@ -40,6 +40,7 @@ class Row:
     stretch: bool = False
     values: dict = field(default_factory=dict)    # corner -> list of values
     notes: dict = field(default_factory=dict)     # corner -> sample note
+    settings: dict = field(default_factory=dict)  # corner -> setting of each value
     views: set = field(default_factory=set)
     status: str = "not measured"
     mixed: bool = False
@@ -166,12 +167,11 @@ def read_values(path, rows):
         row = by_name[name]
         corner = match.group("corner")
         row.values.setdefault(corner, []).append(number_value)
+        row.settings.setdefault(corner, []).append(match.group("setting").strip())
         if match.group("sample"):
             row.notes[corner] = f"{len(row.values[corner])} samples"
         elif match.group("statistic"):
             row.notes[corner] = match.group("statistic")
-        elif match.group("setting"):
-            row.notes[corner] = match.group("setting").strip()
         if netlist not in VIEWS:
             raise InputError(f"{path}:{number}: unknown netlist {netlist!r}")
         row.views.add(VIEWS[netlist])
@@ -238,8 +238,10 @@ def corner_cell(row, corner):
     values = row.values.get(corner)
     if not values:
         return "·"
-    text = number(row.worst_of(values))
-    note = row.notes.get(corner)
+    worst = row.worst_of(values)
+    # A row run at several settings names the setting of its worst value
+    note = row.notes.get(corner) or row.settings[corner][values.index(worst)]
+    text = number(worst)
     return f"{text} ({note})" if note else text
 
 
