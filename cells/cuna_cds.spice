@@ -31,12 +31,11 @@ XCD12 vss  vss  sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 * ---- Input switch -------------------------------------------------------------
 * Low-threshold halves of equal gate area, so their channel charges cancel to
 * first order. Standard halves leave a dead band near 0.9 V at ss and -40 C.
-* The switch is open through Hold and Read while the detector current drives
-* the CSC output toward vdd, which brings the PMOS half's source near its gate.
-* At 1/0.35 it then passed 1.6 nA at ff_85C_1v90 onto the held C1 plate, and
-* at 1/1 it passes 15 pA.
-XSIN  a    shs   in  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate area of XSIP, with XSIP at most 42 kohm at ss
-XSIP  a    shs_n in  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage, little DIBL
+* The PMOS half is longer than its minimum because, with its source within
+* 0.15 V of vdd, at 0.35 it passed 22 nA at ff_85C_1v90 and drained the held
+* C1 plate of a bright pixel over a 32-cycle Read.
+XSIN  a    shs   in  vss sky130_fd_pr__nfet_01v8_lvt w=2   l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate area of XSIP
+XSIP  a    shs_n in  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.5  nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ a sixth of the leak at 0.35, about the same peak Ron at ss
 
 * ---- Clamp switch -------------------------------------------------------------
 * The PMOS half carries the clamp at vcm, where the NMOS half is nearly off

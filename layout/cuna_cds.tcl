@@ -18,7 +18,7 @@ set pair_gates   {vss vcm sum sum vcm vcm sum sum vcm vcm sum sum vcm vcm sum su
 
 set nmos_row [list \
     XSCN  nfet_01v8     0.5  0.15 1  {sum fb}              {shr}   \
-    XSIN  nfet_01v8_lvt 3    0.35 1  {a in}                {shs}   \
+    XSIN  nfet_01v8_lvt 2    0.35 1  {a in}                {shs}   \
     XMB3  nfet_01v8     0.5  8    1  {vbpc vss}            {vbcas} \
     XMB6  nfet_01v8     0.5  4    1  {vbnc vss}            {vbnc}  \
     XMB1  nfet_01v8     2    2    1  {vbp vss}             {vbota} \
@@ -44,7 +44,7 @@ set pmos_row {
 }
 set switch_row {
     XSCP  pfet_01v8     0.5  0.15 1  {sum fb}              {shr_n}
-    XSIP  pfet_01v8_lvt 1    1    1  {a in}                {shs_n}
+    XSIP  pfet_01v8_lvt 1.4  0.5  1  {a in}                {shs_n}
 }
 
 # Channel tracks, nearest the row first. A vss track (shield) lies between

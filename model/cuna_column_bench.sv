@@ -107,13 +107,15 @@ module cuna_column_bench;
     // ---------------------------------------------------------------------------
 
     // The output multiplexer passes the addressed channel, whose buffer alone
-    // is selected. Each slot is read half a cycle before addr steps on.
+    // is selected. Each slot is read half a cycle before addr steps on. The
+    // photocurrents step as shr rises, at the start of Reset, because rst
+    // rises at the start of Read.
     initial begin : run_frames
         rst_n = 1'b0;
         #(first_edge_ns - tclk_ns/2.0);
         rst_n = 1'b1;
         for (int frame = 0; frame < frames; frame++) begin
-            @(posedge rst);
+            @(posedge shr);
             for (int channel = 0; channel < CHANNELS; channel++)
                 iph[channel] = pattern[frame*CHANNELS + channel];
             @(posedge sel);

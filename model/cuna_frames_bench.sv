@@ -101,14 +101,15 @@ module cuna_frames_bench;
     // Frames
     // ---------------------------------------------------------------------------
 
-    // The photocurrent steps at the start of each Reset, and the column is
-    // read just before the end of each Read.
+    // The photocurrent steps as shr rises, at the start of each Reset, and
+    // the column is read just before the end of each Read. rst is no mark of
+    // Reset, because it rises at the start of Read.
     initial begin : frames
         rst_n = 1'b0;
         #(first_edge_ns - tclk_ns/2.0);
         rst_n = 1'b1;
         for (int frame = 0; frame < currents.size(); frame++) begin
-            @(posedge rst);
+            @(posedge shr);
             iph = currents[frame];
             @(negedge sel);
             $display("frame %0d col %.9f", frame, col);

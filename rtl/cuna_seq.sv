@@ -106,6 +106,11 @@ module cuna_seq #(
 
     // The outputs are decoded from phase_next, so they change on the same edge
     // as the phase and never pass through a gate after the flip-flop.
+    // rst is asserted through Read as well. The CSC output then sits at its
+    // reset level while the CDS input switch is open, instead of climbing
+    // toward vdd with the photocurrent, where the switch's low-threshold PMOS
+    // half leaks onto the held C1 plate. Hold stays clear of it, so rst never
+    // changes on the edge at which shs falls.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst  <= 1'b0;
@@ -115,7 +120,7 @@ module cuna_seq #(
             fast <= 1'b0;
             addr <= 5'd0;
         end else begin
-            rst  <= phase_next == STARTUP || phase_next == RESET;
+            rst  <= phase_next == STARTUP || phase_next == RESET || phase_next == READ;
             shr  <= phase_next == STARTUP || phase_next == RESET || phase_next == SETTLE;
             shs  <= phase_next == STARTUP || phase_next == RESET || phase_next == SETTLE
                     || phase_next == INTEGRATE;

@@ -62,7 +62,7 @@ module seq_reference #(
     localparam logic [4:0] SETTLE_LEVELS    = 5'b00110;
     localparam logic [4:0] INTEGRATE_LEVELS = 5'b00010;
     localparam logic [4:0] HOLD_LEVELS      = 5'b00000;
-    localparam logic [4:0] READ_LEVELS      = 5'b00001;
+    localparam logic [4:0] READ_LEVELS      = 5'b01001;
 
     typedef struct packed {
         logic [2:0] phase;

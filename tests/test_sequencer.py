@@ -31,6 +31,7 @@ def expected_lengths(tint, timing):
     return {
         "fast_delay": timing["tfirst_edge"] - 8e-6,
         "fast_len":   cycles["startup"] * clock,
+        "read_rst":   0.0,
         "reset_len":  cycles["reset"] * clock,
         "settle_len": cycles["settle"] * clock,
         "cds_len":    tint * clock,

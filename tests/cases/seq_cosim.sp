@@ -34,13 +34,16 @@ xload_a4    seq_addr4 0 0 vdd vdd load_a4    sky130_fd_sc_hd__inv_1
 
 .meas tran fast_delay trig v(seq_rst_n_a) val={vdd/2} rise=1 targ v(seq_fast) val={vdd/2} rise=1
 .meas tran fast_len   trig v(seq_fast) val={vdd/2} rise=1 targ v(seq_fast) val={vdd/2} fall=1
-.meas tran reset_len  trig v(seq_rst)  val={vdd/2} rise=2 targ v(seq_rst)  val={vdd/2} fall=2
+* rst rises a second time with sel, at the start of the first Read, and stays
+* high through the Reset that follows
+.meas tran read_rst   trig v(seq_sel)  val={vdd/2} rise=1 targ v(seq_rst)  val={vdd/2} rise=2
+.meas tran reset_len  trig v(seq_sel)  val={vdd/2} fall=1 targ v(seq_rst)  val={vdd/2} fall=2
 .meas tran settle_len trig v(seq_rst)  val={vdd/2} fall=2 targ v(seq_shr)  val={vdd/2} fall=2
 .meas tran cds_len    trig v(seq_shr)  val={vdd/2} fall=2 targ v(seq_shs)  val={vdd/2} fall=2
 .meas tran hold_len   trig v(seq_shs)  val={vdd/2} fall=2 targ v(seq_sel)  val={vdd/2} rise=2
 .meas tran read_len   trig v(seq_sel)  val={vdd/2} rise=2 targ v(seq_sel)  val={vdd/2} fall=2
 .meas tran addr_step  trig v(seq_sel)  val={vdd/2} rise=2 targ v(seq_addr0) val={vdd/2} rise=2
 .meas tran addr0_len  trig v(seq_addr0) val={vdd/2} rise=2 targ v(seq_addr0) val={vdd/2} fall=2
-.meas tran frame_len  trig v(seq_rst)  val={vdd/2} rise=2 targ v(seq_rst)  val={vdd/2} rise=3
+.meas tran frame_len  trig v(seq_sel)  val={vdd/2} fall=1 targ v(seq_sel)  val={vdd/2} fall=2
 
 .end

@@ -172,7 +172,14 @@ sequencer testbench take them.
 | Settle    | shr, shs        | 3 cycles         | CSC output settles, CDS clamped, vcm sampled  |
 | Integrate | shs             | tint cycles      | CDS output follows the CSC output             |
 | Hold      |                 | 1 cycle          | CDS output held                               |
-| Read      | sel             | 3 cycles, 32 in the column | Column driven, addr steps once a cycle |
+| Read      | rst, sel        | 3 cycles, 32 in the column | Column driven, addr steps once a cycle, node reset |
+
+rst is asserted through Read as well as Reset, so the CSC output rests at
+its reset level while the CDS input switch is open. Left to integrate the
+detector current through Read, the CSC output would climb toward vdd in a
+late slot of the column, where the low-threshold PMOS half of that switch
+leaks onto the held C1 plate. Hold keeps rst low, so rst never changes on
+the edge at which shs falls.
 
 A new tint takes effect at the next frame. The photocurrent also integrates
 during Settle, so the CSC range holds the signal of tint + 3 cycles, which
@@ -381,6 +388,14 @@ frame bench's bright frames at tint = 20, from .ci/run in a fresh clone at commi
 | tt_27C_1v80  | 1.360          | 1.004                             | 0.884                              |
 | ss_n40C_1v70 | 1.164          | 0.952                             | 0.815                              |
 | ff_85C_1v90  | 1.525          | 1.000                             | 0.882                              |
+
+In the column, whose Read lasts 32 cycles, the held CDS output of a pixel
+far above full scale loses some signal in later slots at the hot corner,
+because its C1 plate sits near vdd while the CSC output is reset. At
+ff_85C_1v90 and tint = 4 a pixel at 100 times full scale reads 0.78 V in
+the first slot and 0.71 V in the last, and one at 20 times reads 0.87 and
+0.84 V (a scratch copy of benches/late_read.sp with bright frames, on the
+tree of commit 6733c92, every block extracted).
 
 The six drawn blocks are shown below (reset switch, CSC stage, CDS stage,
 bias generator, hold and column buffer), as written by `make layout-png`

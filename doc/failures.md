@@ -576,28 +576,38 @@ benches, `signoff sim` at ff_85C_1v90 at commit f5275ff, every block
 extracted). read_droop had run at tint = 20 alone, where the full-scale
 current is a fifth as large, and no bench read a lane late at tint = 4.
 
-The first repair asserted rst through Read, so that the CSC output rested at
-its reset level while the switch was open. The last slot then read within
-0.01% of the first, but a pixel at 100 times full scale at tint = 4, whose
-C1 plate is held near vdd, read 0.76 V in the first slot and 0.59 V in the
-last at ff_85C_1v90, against 0.78 and 0.79 V before, because the PMOS half
-now had the plate near vdd on one side and the reset level on the other
-(scratch copy of late_read with bright frames). The 32-lane column bench at
-tt_27C_1v80 with that sequencer had also not finished after its 60-minute
-limit, beside three other runs, where it had taken 36 minutes. The
-sequencer change was withdrawn.
+rst is now asserted through Read as well as Reset, so the CSC output rests
+at its reset level (0.69 V at ff_85C_1v90) while the switch is open. Hold is
+left without rst, so rst never changes on the edge at which shs falls. With
+that change alone the last slot read within 0.01% of the first, but a pixel
+at 100 times full scale at tint = 4, whose C1 plate is held near vdd, read
+0.76 V in the first slot and 0.59 V in the last at ff_85C_1v90, against 0.78
+and 0.79 V before, because the PMOS half now had the plate near vdd on one
+side and the reset level on the other. A DC run of that device at
+ff_85C_1v90 with its source at 1.78 V and its drain at 0.69 V gave 22 nA at
+1/0.35, 2.6 nA at 1/0.5 and 0.26 nA at 0.5/0.7, and the 0.35 um length is
+the main cause. The PMOS half is now 1.4/0.5 and the NMOS half 2/0.35, equal
+gate areas again, which leaves the switch's peak resistance at
+ss_n40C_1v70 at 16.7 kohm against 15.9 kohm. The bright lane then read 0.78
+V in the first slot and 0.71 V in the last. These bright-frame figures come
+from a scratch copy of the late_read bench with frames at 20 and 100 times
+full scale, at ff_85C_1v90, with every block extracted.
 
-A DC run of the PMOS half at ff_85C_1v90, gate at 1.9 V, source at 1.70 V
-and drain at 1.2 V, gave 1.58 nA at 1/0.35, 208 pA at 1.4/0.5, 39 pA at
-1/0.7 and 15 pA at 1/1, so the short channel is the cause. The PMOS half is
-now 1/1 and the NMOS half 3/0.35, equal gate areas again. The switch's peak
-resistance at ss_n40C_1v70 rises from 15.9 to 42 kohm, near 1 V. With it, on the extracted stage
-(`signoff sim` in a scratch tree holding this change, every block
-extracted), late_slot_ratio is 0.83% at ff_85C_1v90 and 0.42% at
-ss_n40C_1v70, with full scale 0.06% larger in the last slot at ff, and
-read_droop at tint = 4 is 0.058% at ff_85C_1v90. At ss_n40C_1v70
-short_tint_ratio is 0.34%, function_corners 0.55%, bright_reads_full_scale
-0.830 V and settle_residue 7.4 e- (7.0 before). cds_gain is 1.9946 to
-1.9954. A single finger whose stripe falls beside its gate riser now steps
-its stripes on metal 2 in the CDS layout script, which the longer PMOS half
-needs for metal 3 spacing.
+After both changes, at ff_85C_1v90 and ss_n40C_1v70 (`signoff sim`, every
+block extracted), late_slot_ratio is 0.92% and 0.91% and the last slot reads
+within 0.006% of the first, short_tint_ratio at ss_n40C_1v70 fell from
+1.17% to 0.91% and settle_residue there is 6.9 e-. The CSC's step to its
+reset level at the start of Read moves the held CDS output by about 0.3 mV
+through the stage's extracted in-to-a coupling, within the first slot, and
+the read_droop figure now consists mostly of that step (0.071% at tint = 4
+and 0.048% at tint = 20 at ff_85C_1v90).
+
+A repair without rst through Read was also tried, with the PMOS half at 1/1
+and the NMOS half at 3/0.35. The PMOS half then passed 15 pA with its
+source at 1.70 V and its drain at 1.2 V, against 1.58 nA at 1/0.35, and
+every row held at the three corners, but the switch's peak resistance at
+ss_n40C_1v70 rose to 42 kohm, and the ratio error at tint = 4 at the
+crossing ss_n40C_1v70_rc_low rose from 2.98% to 4.57% (short bench of the
+crossings configuration at commit 492edd8). It was withdrawn. The 32-lane
+column bench did not finish within 60 minutes at tt_27C_1v80 with either
+circuit, once beside three other runs and once in .ci/run at 492edd8.
