@@ -80,7 +80,31 @@ crossings and at the corners (failure notes 25 and 30). Each met one of the
 two passive crossings only by missing the other or a locked corner, so the
 corners were kept and the crossings are listed.
 
-## 3 Miss found and mended
+## 3 Rerun after the CDS input-switch change
+
+With rst asserted through Read and the CDS input switch at 2/0.35 (NMOS)
+and 1.4/0.5 (PMOS) (failure note 53), the benches below were run again at
+the four crossings with `signoff sim build/crossings/cuna_crossings.toml`
+on the circuit of commit 7a6eb1d, every analog block extracted (short and
+settle with `-j 8`, late_read and read_droop with `-j 3`, and read_droop at
+tint = 4 with `--at tint=4 -j 2`). The csc, noise, ramp, ota, frame,
+replica, startup, follow and dip benches were not rerun on that circuit,
+and their figures above come from commit 01acdec.
+
+| Figure (limit)                                | ss_n40C_1v90 | ff_85C_1v70 | ff_85C_1v90_rc_high | ss_n40C_1v70_rc_low |
+|-----------------------------------------------|--------------|-------------|---------------------|---------------------|
+| short.ratio_error_pct (at most 2)             | 0.31         | 0.65        | 2.49                | 3.33                |
+| settle.residue_e (at most 10 e-)              | 6.6          | 2.8         | 13.3                | 0.7                 |
+| late_read.ratio_error_pct (at most 2)         | 0.68         | 1.14        | 2.50                | 3.32                |
+| read_droop.droop_pct, tint = 20 (at most 0.1) | 0.032        | 0.049       | 0.038               | 0.041               |
+| read_droop.droop_pct, tint = 4 (at most 0.1)  | 0.051        | 0.069       | 0.055               | 0.066               |
+
+At the two passive crossings the last slot of the 32-cycle Read reads
+within 0.006% of full scale of the first, so the late_read misses there are
+those of the short bench, whose causes are given in section 2. The short
+bench's ratio errors there were 2.39% and 2.98% before the change.
+
+## 4 Miss found and mended
 
 The first run of the crossings, on the tree of commit e1c3189, read a ramp
 swing of 0.03 V at ff_85C_1v90_rc_high, although the ramp itself was straight
