@@ -589,7 +589,11 @@ ff_85C_1v90 with its source at 1.78 V and its drain at 0.69 V gave 22 nA at
 the main cause. The PMOS half is now 1.4/0.5 and the NMOS half 2/0.35, equal
 gate areas again, which leaves the switch's peak resistance at
 ss_n40C_1v70 at 16.7 kohm against 15.9 kohm. The bright lane then read 0.78
-V in the first slot and 0.71 V in the last. These bright-frame figures come
+V in the first slot and 0.71 V in the last. The first redraw at that size
+failed DRC (metal 3 spacing, met3.2), because the 0.5 um PMOS no longer fell
+under the pitch at which single fingers step their stripes apart, and its
+in riser fell beside its gate riser; the layout script now also steps a
+single finger with a stripe that falls to the gate channel. These bright-frame figures come
 from a scratch copy of the late_read bench with frames at 20 and 100 times
 full scale, at ff_85C_1v90, with every block extracted.
 
