@@ -222,6 +222,40 @@ def test_run_ngspice_fails_on_an_error(tmp_path):
         run_ngspice(bad, tmp_path / "bad")
 
 
+def _bench_runs(monkeypatch, tmp_path, failing):
+    """Stand the block runs in for ngspice: the named run fails, and the ramp
+    run leaves a gain of 37.5 behind."""
+    import tools.model_bench as model_bench
+
+    def run_bench(name, header, netlist, folder):
+        if name == failing:
+            raise DeckError(f"{name}/run.sp: Error: incomplete or empty netlist")
+        return Path(folder) / name
+
+    monkeypatch.setattr(model_bench, "run_bench", run_bench)
+    monkeypatch.setattr(model_bench, "gain_estimate", lambda folder: 37.5)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return model_bench
+
+
+def test_failed_noise_run_still_reports_the_ramp_gain(monkeypatch, tmp_path, capsys):
+    model_bench = _bench_runs(monkeypatch, tmp_path, "noise")
+    assert model_bench.main() == 0
+    out, err = capsys.readouterr()
+    assert out.strip().splitlines() == ["csc_gain = 37.5"]
+    assert "no model: noise run" in err
+
+
+def test_failed_ramp_run_reports_nothing(monkeypatch, tmp_path, capsys):
+    model_bench = _bench_runs(monkeypatch, tmp_path, "ramp")
+    assert model_bench.main() == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "ramp/run.sp" in err
+
+
 # ------------------------------------------------------------------------------
 # Long records
 # ------------------------------------------------------------------------------

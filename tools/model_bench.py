@@ -158,8 +158,9 @@ def model_frames(parameter_file, currents, tint, folder, seed=1, noise=True):
 # ---------------------------------------------------------------------------
 
 class ChainError(ValueError):
-    """The blocks ran but could not be fitted. The CSC gain is still
-    reported, so that its row fails on a value."""
+    """The ramp run ran, but a later run failed or the blocks could not be
+    fitted. The CSC gain is still reported, so that its row is judged on a
+    value, and the rows of the other figures fail as not measured."""
 
     def __init__(self, message, gain):
         super().__init__(message)
@@ -179,7 +180,12 @@ def measure():
     header, netlist, folder = signoff_inputs()
 
     ramp_folder = run_bench("ramp", header, netlist, folder)
-    noise_folder = run_bench("noise", header, netlist, folder)
+    # The CSC gain comes from the ramp run alone, so a later run that fails
+    # still leaves it to be judged
+    try:
+        noise_folder = run_bench("noise", header, netlist, folder)
+    except DeckError as error:
+        raise ChainError(f"noise run: {error}", gain_estimate(ramp_folder)) from None
 
     try:
         parameters, transfers = model_parameters(

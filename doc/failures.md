@@ -615,3 +615,37 @@ crossing ss_n40C_1v70_rc_low rose from 2.98% to 4.57% (short bench of the
 crossings configuration at commit 492edd8). It was withdrawn. The 32-lane
 column bench did not finish within 60 minutes at tt_27C_1v80 with either
 circuit, once beside three other runs and once in .ci/run at 492edd8.
+
+## 54 Planted faults after reset through Read
+
+The .ci/run of the landing system on commit ebb8766 failed on two planted
+faults, after 114 minutes.
+
+follower_left_out, the bias generator's hold line follower left out, was no
+longer caught by dip_recovery. Since note 53, Read samples the vcasp holds as
+well as Reset, so the filtered line alone refills them within two frames. With
+the fault, the first frame after the dip reads 8.37 mV off at ss_n40C_1v70 and
+the next 0.41 mV (`signoff sim` of the dip bench with the fault patch applied),
+one frame beyond the 1 mV tolerance, where the row allows one. The fault stays
+in the configuration and is listed in signoff/pending; the follower stays in
+the bias generator, because with it the first frame reads within 1 mV.
+
+short_load, the CSC load at 0.15 um, gave model_csc_gain no value at
+ss_n40C_1v70. The faulted channel's noise run stopped with a time step too
+small at 1 us, and the model bench then exited with an error, where it should
+have reported the CSC gain that its ramp run had already measured. The model
+bench now reports the ramp run's CSC gain when a later run fails, and the
+rows of its other figures fail as not measured; with the fault the gain at
+ss_n40C_1v70 is 2.2e-5.
+
+The 32-lane column bench ran for more than 60 minutes at tt_27C_1v80, both on
+this circuit and on the circuit of commit cb00516 (`signoff sim`, side by
+side), where the same bench had taken 36 minutes at cb00516. About 6.5
+minutes of it were ngspice's set-up before the transient: in its default
+reading, every device instance keeps its own copy of the kit's binned models.
+The configuration's [spice] init now selects ngspice's HSPICE-compatible
+reading (ngbehavior=hsa), in which the model bench already ran; the column
+then sets up in 18 s. The short, settle and late_read benches gave the same
+figures to every printed digit in both readings (short_tint_ratio 0.90587%
+and settle_residue 6.9456 e- at ss_n40C_1v70, late_slot_ratio 0.71553% at
+tt_27C_1v80).
