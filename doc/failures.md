@@ -649,3 +649,7 @@ then sets up in 18 s. The short, settle and late_read benches gave the same
 figures to every printed digit in both readings (short_tint_ratio 0.90587%
 and settle_residue 6.9456 e- at ss_n40C_1v70, late_slot_ratio 0.71553% at
 tt_27C_1v80).
+
+.ci/run at commit efc6317 then passed in 106 minutes. The column bench still
+ran for about 60 minutes, and the faults for 29, most of it the dip bench at
+three corners for follower_left_out, so ci_duration stays in signoff/pending.
