@@ -640,9 +640,10 @@ ss_n40C_1v70 is 2.2e-5.
 
 The 32-lane column bench ran for more than 60 minutes at tt_27C_1v80, both on
 this circuit and on the circuit of commit cb00516 (`signoff sim`, side by
-side), where the same bench had taken 36 minutes at cb00516. About 6.5
-minutes of it were ngspice's set-up before the transient: in its default
-reading, every device instance keeps its own copy of the kit's binned models.
+side), where the configuration had recorded 36 minutes at cb00516. About
+6.5 minutes of it were ngspice's set-up before the transient, during which
+the process grew to 3.3 GB and spent most of its time in string comparisons
+(perf, on a copy of the deck stopped at 1 us).
 The configuration's [spice] init now selects ngspice's HSPICE-compatible
 reading (ngbehavior=hsa), in which the model bench already ran; the column
 then sets up in 18 s. The short, settle and late_read benches gave the same
