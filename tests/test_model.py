@@ -245,7 +245,7 @@ def test_failed_noise_run_still_reports_the_ramp_gain(monkeypatch, tmp_path, cap
     assert model_bench.main() == 0
     out, err = capsys.readouterr()
     assert out.strip().splitlines() == ["csc_gain = 37.5"]
-    assert "no model: noise run" in err
+    assert "no model: noise/run.sp" in err
 
 
 def test_failed_ramp_run_reports_nothing(monkeypatch, tmp_path, capsys):

@@ -180,14 +180,11 @@ def measure():
     header, netlist, folder = signoff_inputs()
 
     ramp_folder = run_bench("ramp", header, netlist, folder)
+
     # The CSC gain comes from the ramp run alone, so a later run that fails
-    # still leaves it to be judged
+    # (DeckError is a ValueError) or a fit that fails still leaves it judged
     try:
         noise_folder = run_bench("noise", header, netlist, folder)
-    except DeckError as error:
-        raise ChainError(f"noise run: {error}", gain_estimate(ramp_folder)) from None
-
-    try:
         parameters, transfers = model_parameters(
             ramp_folder, noise_folder,
             lambda level: detector_leakage(header, level, folder))
