@@ -36,25 +36,37 @@ corners: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) csc noise ramp ota power frame short offset replica startup read_droop --samples 0
 
 # Every configuration runs, and the target fails after the last if any
-# failed. The drawn blocks' own configurations run on one core beside the
-# channel's, whose column bench sets the pace, and their logs follow its.
-BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+# failed. The column's hour-long configuration and the drawn blocks' own
+# run on one core each beside the channel's, and their logs follow its.
+COLUMN_CONFIG := signoff/cuna_column.toml
+BLOCK_CONFIGS := $(filter-out $(CONFIG) $(COLUMN_CONFIG),$(CONFIGS))
 SIGNOFF_LOGS  := build/signoff-logs
 
 signoff: deps rtl layout
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS); status=0; \
+	column=$$(basename $(COLUMN_CONFIG) .toml); \
+	( $(SIGNOFF) run $(COLUMN_CONFIG) -j 1 > $(SIGNOFF_LOGS)/$$column.log 2>&1; \
+	  echo $$? > $(SIGNOFF_LOGS)/$$column.status ) & column_job=$$!; \
 	( for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		$(SIGNOFF) run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 		echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
 	done ) & blocks=$$!; \
+	channel=$$(basename $(CONFIG) .toml); \
 	echo "---- signoff run $(CONFIG) ----"; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$blocks; \
-	for config in $(BLOCK_CONFIGS); do \
+	( $(SIGNOFF) run $(CONFIG); echo $$? > $(SIGNOFF_LOGS)/$$channel.status ) 2>&1 \
+		| tee $(SIGNOFF_LOGS)/$$channel.log; \
+	wait $$column_job $$blocks; \
+	for config in $(COLUMN_CONFIG) $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "---- signoff run $$config ----"; \
 		cat $(SIGNOFF_LOGS)/$$name.log; \
+	done; \
+	echo "---- verdicts ----"; \
+	for config in $(CONFIG) $(COLUMN_CONFIG) $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		grep -E "^(FAIL|ERROR) |^ +fail " $(SIGNOFF_LOGS)/$$name.log; \
+		echo "$$config: $$(tail -n 1 $(SIGNOFF_LOGS)/$$name.log)"; \
 		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 

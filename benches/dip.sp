@@ -93,7 +93,10 @@ XCHS    det     iref     seq_fast seq_rst seq_shr seq_shs seq_sel col     vdd   
 CCOLD   col_dip  0  2p
 CCOLS   col      0  2p
 
-.tran 20n {t0 + frames*tframe + 1u}
+* A 100 ns step limit, because the sequencer's edges set the step in every
+* cycle. At 20 ns the reads moved by 25 uV at most and the run took twice as
+* long (doc/failures.md).
+.tran 100n {t0 + frames*tframe + 1u}
 
 .control
 set num_threads=1

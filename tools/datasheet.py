@@ -518,6 +518,8 @@ def main(argv=None):
         folder = Path(arguments.signoff)
         blocks = {}
         main_rows = load_run(ROOT / "signoff" / "cuna.toml", folder / "cuna" / "spec")
+        main_rows += load_run(ROOT / "signoff" / "cuna_column.toml",
+                              folder / "cuna_column" / "spec")
         blocks["electrical"] = stamp(arguments.run) + "\n\n" + electrical_table(main_rows)
         blocks["results"] = stamp(arguments.run) + "\n\n" + results_table(main_rows)
         drawn = []

@@ -61,7 +61,9 @@ Every analog block (cuna_reset, cuna_csc, cuna_cds, cuna_bias, cuna_hold and
 cuna_buf) is drawn in Magic by layout/CELL.tcl, which also writes its LEF
 abstract. Each has its own configuration signoff/CELL.toml (DRC, LVS, the
 LEF check and one row on the block alone), and every channel bench
-simulates their extracted netlists.
+simulates their extracted netlists. The rows of the 1x32 column are signed
+off by signoff/cuna_column.toml, beside the channel's signoff/cuna.toml,
+because its bench alone runs for about an hour.
 
 ## 2 Results
 

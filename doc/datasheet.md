@@ -502,7 +502,9 @@ channel 13 dark among 31 at full scale, and a frame with channel k at
 (k + 1)/32 of full scale. Every analog block of the 32 lanes and of the
 bias generator comes from its extracted layout, and the two line followers
 from cuna_ota's schematic. Its rows are column_order, column_crosstalk and
-column_bias_settling in section 6, judged at the typical corner in CI.
+column_bias_settling in section 6, judged at the typical corner in CI by a
+configuration of their own, signoff/cuna_column.toml, which runs beside the
+channel's.
 column_bias_settling compares the held cascode bias and vcm of lanes 0, 13
 and 31, as their switches open in the first frame after Start-up, with the
 third frame's. `make column-corners` runs the same bench at the other two

@@ -654,3 +654,28 @@ tt_27C_1v80).
 .ci/run at commit efc6317 then passed in 106 minutes. The column bench still
 ran for about 60 minutes, and the faults for 29, most of it the dip bench at
 three corners for follower_left_out, so ci_duration stays in signoff/pending.
+
+## 55 Landing run one minute short of the hard limit
+
+The .ci/run of the landing system on commit 96b6989 failed after 7,132 s,
+with make's exit code 2 from `make signoff`, 68 s short of the 120-minute hard
+limit. The part of its output on record held the logs of cuna_hold and
+cuna_reset, both SIGNOFF PASS, then make's error and signoff/pending, so it
+did not show which configuration failed or on what. The commits after efc6317,
+whose .ci/run had passed here in 106 minutes, changed documents, the reasons
+in signoff/pending, one comment of the configuration and the handler of the
+model bench's noise run.
+
+In the run at efc6317 the channel's configuration set the pace. Its 32-lane
+column bench could start only after 15 minutes of earlier rows and then ran
+for 60, and the faults only began after it, taking 29 minutes, 28.5 of them
+for follower_left_out, whose dip bench ran at three corners two at a time.
+
+The column's three rows now have a configuration of their own,
+signoff/cuna_column.toml, which `make signoff` runs on one core beside the
+channel's from the start. The dip bench's step limit went from 20 ns to
+100 ns. `signoff sim` of the dip bench at ss_n40C_1v70, alone, then took
+8 minutes against 15.4 at 20 ns, every read moved by 25 uV at most, and the
+rows were the same (first_error 0.371 mV against 0.374 mV). `make signoff`
+now ends with each configuration's failing checks and items and its verdict
+line, so that the end of the CI output names what failed.
