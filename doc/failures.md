@@ -679,3 +679,9 @@ channel's from the start. The dip bench's step limit went from 20 ns to
 rows were the same (first_error 0.371 mV against 0.374 mV). `make signoff`
 now ends with each configuration's failing checks and items and its verdict
 line, so that the end of the CI output names what failed.
+
+.ci/run at commit 3b05d92 then passed in 58 minutes. The column bench ran for
+56 minutes from the second minute, and the channel's configuration finished
+after 43, its rows taking 24 minutes and its faults 19, with
+follower_left_out's dip bench at 8 to 11 minutes a corner. ci_duration stays in
+signoff/pending against the 30 minutes aimed at.
