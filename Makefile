@@ -42,16 +42,15 @@ COLUMN_CONFIG := signoff/cuna_column.toml
 BLOCK_CONFIGS := $(filter-out $(CONFIG) $(COLUMN_CONFIG),$(CONFIGS))
 SIGNOFF_LOGS  := build/signoff-logs
 
+# One configuration on one core, its log and exit status in SIGNOFF_LOGS
+signoff_logged = name=$$(basename $(1) .toml); \
+	$(SIGNOFF) run $(1) -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	echo $$? > $(SIGNOFF_LOGS)/$$name.status
+
 signoff: deps rtl layout
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS); status=0; \
-	column=$$(basename $(COLUMN_CONFIG) .toml); \
-	( $(SIGNOFF) run $(COLUMN_CONFIG) -j 1 > $(SIGNOFF_LOGS)/$$column.log 2>&1; \
-	  echo $$? > $(SIGNOFF_LOGS)/$$column.status ) & column_job=$$!; \
-	( for config in $(BLOCK_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config -j 1 > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
-		echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
-	done ) & blocks=$$!; \
+	( $(call signoff_logged,$(COLUMN_CONFIG)) ) & column_job=$$!; \
+	( for config in $(BLOCK_CONFIGS); do $(call signoff_logged,$$config); done ) & blocks=$$!; \
 	channel=$$(basename $(CONFIG) .toml); \
 	echo "---- signoff run $(CONFIG) ----"; \
 	( $(SIGNOFF) run $(CONFIG); echo $$? > $(SIGNOFF_LOGS)/$$channel.status ) 2>&1 \
